@@ -1,0 +1,60 @@
+# ============================================================================
+# Makefile  builds the logic views and runs the converter
+# ============================================================================
+
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+CELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS    := $(CELL_LIB)/spice/sg13g2_stdcell.spice
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export TMPDIR := /tmp
+
+.PHONY: all logic sine test pytest signoff clean
+
+all: logic sine
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+logic: build/logic/adc_logic build/logic/adc_logic_gates.spice build/stress/hbt_nodes.txt
+
+build/logic/adc_logic: rtl/adc_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+build/logic/adc_logic.json: rtl/adc_logic.sv rtl/synth.tcl
+	@mkdir -p $(@D)
+	LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c rtl/synth.tcl
+
+build/logic/adc_logic_gates.spice: build/logic/adc_logic.json tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< $(CELLS) --top adc_logic --include $(CELLS) --output $@
+
+# ----------------------------------------------------------------------------
+# Device lists for the stress bench
+# ----------------------------------------------------------------------------
+build/stress/hbt_nodes.txt: $(wildcard spice/*.spice) tools/devices.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/devices.py spice/adc_core.spice --top adc_core --instance xadc --output-dir build/stress
+
+# ----------------------------------------------------------------------------
+# Main job and tests
+# ----------------------------------------------------------------------------
+sine: logic
+	signoff sim signoff/adc.toml sine --corner tt
+	@echo "codes, one a cycle:"
+	@tail -n +2 build/signoff/adc.sim.sine/spec/sine/tt/codes.txt | awk '{printf "%d ", $$2} END {print ""}'
+
+test: logic pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+thresholds: comparator thresholds of the front end from a clocked ramp
+* ============================================================================
+* thresholds.sp  thresholds and DNL from a 96-cycle ramp
+* ============================================================================
+
+.param fclk   = 1.5e9
+.param first  = 4
+.param cycles = 96
+.param vstart = -0.2
+.param vstop  = 0.2
+
+.include include/sources.spice
+.include ../spice/adc_core.spice
+
+* ramp input, 50 ohm a side
+Vinp    inps  0  pwl(0 {1.65+vstart/2} {first*tclk} {1.65+vstart/2} {(first+cycles)*tclk} {1.65+vstop/2})
+Vinn    inns  0  pwl(0 {1.65-vstart/2} {first*tclk} {1.65-vstart/2} {(first+cycles)*tclk} {1.65-vstop/2})
+Rinp    inps  vinp  50
+Rinn    inns  vinn  50
+
+Xadc    vinp vinn ckp ckn vref vcc dvdd 0
++       t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ckl adc_core
+
+.control
+set num_threads=1
+save vinp vinn xadc.ckcp8 xadc.ckcn8 xadc.vbn fclk_value
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ xadc.xs1.xms.mp xadc.xs1.xms.mn xadc.xs2.xms.mp xadc.xs2.xms.mn
++ xadc.xs3.xms.mp xadc.xs3.xms.mn xadc.xs4.xms.mp xadc.xs4.xms.mn
++ xadc.xs5.xms.mp xadc.xs5.xms.mn xadc.xs6.xms.mp xadc.xs6.xms.mn
++ xadc.xs7.xms.mp xadc.xs7.xms.mn xadc.xs8.xms.mp xadc.xs8.xms.mn
++ xadc.xs9.xms.mp xadc.xs9.xms.mn xadc.xs10.xms.mp xadc.xs10.xms.mn
++ xadc.xs11.xms.mp xadc.xs11.xms.mn xadc.xs12.xms.mp xadc.xs12.xms.mn
++ xadc.xs13.xms.mp xadc.xs13.xms.mn xadc.xs14.xms.mp xadc.xs14.xms.mn
++ xadc.xs15.xms.mp xadc.xs15.xms.mn
+tran 5p 68n
+write thresholds.raw all
+
+* vbn ripple after the first cycles
+meas tran vbn_ripple pp v(xadc.vbn) from=5n to=68n
+let ripple_mv = vbn_ripple * 1e3
+echo "vbn_ripple_mv = $&ripple_mv"
+.endc
+.end

@@ -1,0 +1,9 @@
+# ============================================================================
+# conftest.py  import path for the bench post scripts
+# ============================================================================
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))

@@ -1,0 +1,40 @@
+# ============================================================================
+# rawfile.py  synthetic ngspice raw files for the post-script tests
+# ============================================================================
+import numpy
+
+FCLK = 1.5e9
+PERIOD = 1 / FCLK
+
+
+def write_raw(path, vectors):
+    """vectors: dict of name to array, 'time' first."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = numpy.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\nBinary:\n").encode() + data)
+    return str(path)
+
+
+def timeline(cycles, per_cycle=200):
+    return numpy.linspace(0, cycles * PERIOD, cycles * per_cycle + 1)
+
+
+def staircase(time, values, offset=0.0):
+    """values[n] from (n + offset) periods to (n + 1 + offset) periods."""
+    index = numpy.clip(numpy.floor(time / PERIOD - offset).astype(int), 0, len(values) - 1)
+    return numpy.asarray(values, dtype=float)[index]
+
+
+def code_vectors(time, codes, latency, level=1.2):
+    """Bit nodes that show codes[n] from (n + latency - 0.5) periods on."""
+    codes = numpy.asarray(codes, dtype=int)
+    vectors = {"time": time, "v(fclk_value)": numpy.full(len(time), FCLK),
+               "v(dvdd)": numpy.full(len(time), level)}
+    for bit in range(4):
+        vectors[f"v(code{bit})"] = level * staircase(time, (codes >> bit) & 1, latency - 0.5)
+    return vectors
