@@ -1,40 +1,33 @@
-bias_loop: loop gain of the replica reference, opened at the amplifier gate
+bias_loop: loop gain of the replica reference with the whole converter on vbn
 * ============================================================================
 * bias_loop.sp  replica reference loop gain and phase margin
 * ============================================================================
 
-* ----------------------------------------------------------------------------
-* Supply and reference
-* ----------------------------------------------------------------------------
-Vsup     vcc     0       {vdd}
-Vref     vrefs   0       0.5
-Rref     vrefs   vref    1k
+.param fclk = 1.5e9
+
+.include include/sources.spice
+.include ../spice/adc_core.spice
 
 * ----------------------------------------------------------------------------
 * Reference core, loop opened at fb
 * ----------------------------------------------------------------------------
 * fb is a MOS gate, so the 1 kH choke passes the DC point from vr and the
 * 1 kF capacitor carries the test signal without loading either side.
-* bias_core is not a listed cell, so its file is included here.
-.include ../spice/bias.spice
 Xcore    vref  fb  vr  vbn  vcc  0  bias_core
 Lbreak   vr      fb      1k
 Cinject  fb      vtest   1k
 Vtest    vtest   0       dc 0 ac 1
 
 * ----------------------------------------------------------------------------
-* vbn load stand-in
+* Whole converter on vbn
 * ----------------------------------------------------------------------------
-* Stands in for the converter until adc_core carries the whole load: 350 unit
-* tails with their drains at a typical tail level, the trunk wire, and the
-* ladder's filtered copy of vbn with ten sink units behind it.
-XMload   dload   vbn     0  0  sg13_hv_nmos w=10u l=1u ng=2 m=350 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-Vdload   dload   0       0.7
-XCtrunk  vbn     0       cparasitic c=150f
-XRfilt   vbn     vbnf    0  rppd w=1u l=190u b=0
-XCfilt   vbnf    0       cap_cmim w=26u l=26u
-XMsink   dsink   vbnf    0  0  sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-Vdsink   dsink   0       0.7
+* The AC point has the clock at its starting level, with the T/H in hold.
+Vinp     inps  0  1.65
+Vinn     inns  0  1.65
+Rinp     inps  vinp  50
+Rinn     inns  vinn  50
+Xarray   vinp vinn ckp ckn vbn vcc dvdd 0
++        t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ckl adc_array
 
 .control
 set num_threads=1

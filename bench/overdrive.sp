@@ -1,4 +1,4 @@
-* overdrive recovery of one comparator slice, full scale to 1/2 LSB
+overdrive: slice recovery from full scale to 1/2 LSB on the converter's clock
 * ============================================================================
 * overdrive.sp  slice recovery from full scale to 1/2 LSB
 * ============================================================================
@@ -6,178 +6,109 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param fclk    = 1.5e9
-.param tper    = {1/fclk}
+.param ncycles = 26
 .param full    = 0.2
 .param half    = 0.0125
-.param ncycles = 26
+.param tlag    = 60p
+
+.include include/sources.spice
+.include include/slice_rig.spice
+
 .csparam fclk    = {fclk}
 .csparam ncycles = {ncycles}
 .csparam dvddc   = {dvdd}
-
-* ----------------------------------------------------------------------------
-* Supplies
-* ----------------------------------------------------------------------------
-Vcc    vcc    0  {vdd}
-Vdvdd  dvdd   0  {dvdd}
-Vccd   vccd   0  {vdd}
-Vdvddd dvddd  0  {dvdd}
-
-* ----------------------------------------------------------------------------
-* Bias stand-in
-* ----------------------------------------------------------------------------
-* Bench current reference for the replica bias: 0.5 V across 10 kohm of rppd,
-* copied into one diode-connected unit, so I times R_L holds over corners as it
-* will with the replica reference.
-Vref   rref   0  0.5
-XRref  rref   rsense 0  rppd w=1u l=38.4u b=0 mm_ok=0
-Vsense rsense 0  0
-Fbias  0      vbn    Vsense 1
-XMb    vbn    vbn    0  0  sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u mm_ok=0
-XCb    vbn    0      cap_cmim w=40u l=40u
-
-* ----------------------------------------------------------------------------
-* Levels
-* ----------------------------------------------------------------------------
-* Clock high sits one VBE under vcc as the clock followers put it, taken from a
-* diode-connected npn13G2 so it tracks temperature and process. The bench
-* diode carries no mismatch or self-heating, which stalled its operating point
-* in some samples.
-XQref  vcc    vcc    vbe_ref 0  npn13G2 Nx=1 mm_ok=0 selft=0
-Rref   vbe_ref 0     6.8k
-Cref   vbe_ref 0     100p
-
-* tap common mode, ladder top (0.12 V and one VBE under vcc) less 7 segments
-Vcm    cm     vbe_ref -0.2075
-
-* ----------------------------------------------------------------------------
-* Clock
-* ----------------------------------------------------------------------------
-* 250 mV a side, 30 ps edges, rising edges at k*tper, spine wiring
-Vckp   ckp_s  vbe_ref PULSE(-0.25 0 {tper-15p} 30p 30p {tper/2-30p} {tper})
-Vckn   ckn_s  vbe_ref PULSE(0 -0.25 {tper-15p} 30p 30p {tper/2-30p} {tper})
-Rckp   ckp_s  ckcp   50
-Rckn   ckn_s  ckcn   50
-XCwp   ckcp   0      cparasitic c=100f
-XCwn   ckcn   0      cparasitic c=100f
+.csparam tlagc   = {tlag}
+.csparam tedgec  = {tedge}
 
 * ----------------------------------------------------------------------------
 * Input pattern
 * ----------------------------------------------------------------------------
-* Four-cycle pattern +full, -half, -full, +half, each value held from just
-* after one rising edge to just after the next, as the track-and-hold gives it.
-Vp0    cm     p1     PULSE(0 {-full/2} {0*tper+5p} 30p 30p {tper-30p} {4*tper})
-Vp1    p1     p2     PULSE(0 { half/2} {1*tper+5p} 30p 30p {tper-30p} {4*tper})
-Vp2    p2     p3     PULSE(0 { full/2} {2*tper+5p} 30p 30p {tper-30p} {4*tper})
-Vp3    p3     srcp   PULSE(0 {-half/2} {3*tper+5p} 30p 30p {tper-30p} {4*tper})
-Vn0    cm     n1     PULSE(0 { full/2} {0*tper+5p} 30p 30p {tper-30p} {4*tper})
-Vn1    n1     n2     PULSE(0 {-half/2} {1*tper+5p} 30p 30p {tper-30p} {4*tper})
-Vn2    n2     n3     PULSE(0 {-full/2} {2*tper+5p} 30p 30p {tper-30p} {4*tper})
-Vn3    n3     srcn   PULSE(0 { half/2} {3*tper+5p} 30p 30p {tper-30p} {4*tper})
+* Four-cycle pattern +full, -half, -full, +half, from cycle 1 on; cycle n is
+* latched at (n + 1/2) tclk. Each value is reached along a straight line
+* over the track phase before its sample, as the T/H output follows its
+* input, so the slice sees the new value only at its hold edge. The line
+* starts tlag after the bench latching edge, later than the buffer and
+* spine delay at every corner, so no earlier decision sees it.
+.param tmove = {tclk/2}
+.param tstay = {tclk - tmove}
+.param tstep = {tclk/2 + tedge/2 + tlag}
 
-* worst ladder tap: 7 segments and the follower, 400 ohm, with its wiring and
-* the bases of the other slices on the tap
-Rsp    srcp   inp    400
-Rsn    srcn   inn    400
-XCtp   inp    0      cparasitic c=50f
-XCtn   inn    0      cparasitic c=50f
-
-* ----------------------------------------------------------------------------
-* Slice under test
-* ----------------------------------------------------------------------------
-Xdut   inp    inn    ckcp  ckcn  vbn  vccd  dvddd  0  t  slice
-
-* voting gate inputs that read t, stand-ins from the kit's cells
-Xload1 vote1  t      dvddd 0  sg13g2_inv_1
-Xload2 vote2  t      dvddd 0  sg13g2_inv_1
-Xload3 vote3  t      dvddd 0  sg13g2_inv_1
-
-* ----------------------------------------------------------------------------
-* Clock load of the other 14 slices
-* ----------------------------------------------------------------------------
-* Stand-in for the clock side of one slice: both clock pairs with their tails,
-* and diode-connected npn13G2 in place of the pair emitters they feed.
-.subckt clock_load ckcp ckcn vbn vcc gnd
-XQ1   vcc   vcc   egm   gnd  npn13G2 Nx=1
-XQ2   vcc   vcc   egs   gnd  npn13G2 Nx=1
-XQ3   vcc   vcc   elm   gnd  npn13G2 Nx=1
-XQ4   vcc   vcc   els   gnd  npn13G2 Nx=1
-XQ5   egm   ckcn  eg    gnd  npn13G2 Nx=1
-XQ6   egs   ckcp  eg    gnd  npn13G2 Nx=1
-XQ7   elm   ckcp  el    gnd  npn13G2 Nx=1
-XQ8   els   ckcn  el    gnd  npn13G2 Nx=1
-XM1   eg    vbn   gnd   gnd  sg13_hv_nmos w=10u l=1u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XM2   el    vbn   gnd   gnd  sg13_hv_nmos w=10u l=1u ng=2 m=6 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-.ends clock_load
-
-Xclk1   ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk2   ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk3   ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk4   ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk5   ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk6   ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk7   ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk8   ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk9   ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk10  ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk11  ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk12  ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk13  ckcp  ckcn  vbn   vcc   0     clock_load
-Xclk14  ckcp  ckcn  vbn   vcc   0     clock_load
-
-* The latches that hold at time zero and the tail gate line get a starting
-* state, because the operating point failed to converge in some mismatch
-* samples without them.
-.nodeset v(vbn)=0.92
-.nodeset v(xdut.xms.mp)={vdd-0.33} v(xdut.xms.mn)={vdd}
-.nodeset v(xdut.sp)={vdd-0.33} v(xdut.sn)={vdd}
-.nodeset v(xdut.xcv.dp)=0.45 v(xdut.xcv.dn)=0.65 v(t)=0
-
-.option method=gear reltol=1e-4
+Vp0      p1    mid8  pulse(0 { full/2} {0*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
+Vp1      p2    p1    pulse(0 {-half/2} {1*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
+Vp2      p3    p2    pulse(0 {-full/2} {2*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
+Vp3      srcp  p3    pulse(0 { half/2} {3*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
+Vn0      n1    mid8  pulse(0 {-full/2} {0*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
+Vn1      n2    n1    pulse(0 { half/2} {1*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
+Vn2      n3    n2    pulse(0 { full/2} {2*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
+Vn3      srcn  n3    pulse(0 {-half/2} {3*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
 
 .control
 set num_threads=1
-save v(t) v(ckcp) v(ckcn) v(xdut.xms.mp) v(xdut.xms.mn) v(xdut.sp) v(xdut.sn)
-let tper = 1/fclk
-let tstop = (ncycles + 1.5) * tper
-tran 2p $&tstop 0 5p
+option method=gear reltol=1e-4
+save v(t) v(ckl) v(ckcp15) v(ckcn15) v(xdut.xms.mp) v(xdut.xms.mn) v(xdut.sp) v(xdut.sn)
 
 * ----------------------------------------------------------------------------
-* Decisions
+* Transient
 * ----------------------------------------------------------------------------
-* Cycle n is held until rising edge n+1, and its decision is judged at 0.9 of
-* the following period, late in the valid window of t.
-let vhalf = dvddc / 2
-let wrong = 0
-let delay_worst = 0
+let tstop = (ncycles + 1.5) / fclk
+tran 2p $&tstop 0 5p
+let tclk  = 1 / fclk
+let clock = v(ckcp15) - v(ckcn15)
+
+* ----------------------------------------------------------------------------
+* Decisions at the logic clock
+* ----------------------------------------------------------------------------
+* Cycle n latches at the first rising clock crossing at the slice after
+* (n + 1/4) tclk, and its decision is read at the first rising ckl crossing
+* half a period later. A value within 20 % of dvdd from the middle counts as
+* wrong, because the register could take either. Every failed measure, and
+* every latching edge later than the start of the next input move, sets
+* missing, and then no figure is printed.
+let vhalf   = dvddc / 2
+let vhigh   = 0.8 * dvddc
+let vlow    = 0.2 * dvddc
+let wrong   = 0
+let missing = 0
+let delay   = 0
 let n = 2
 while n < ncycles
-  let phase = n % 4
+  let phase = (n - 1) % 4
   let expect = 0
   if (phase = 0) | (phase = 3)
     let expect = 1
   end
-  let tjudge = (n + 1.9) * tper
-  meas tran tval find v(t) at=$&tjudge
-  let got = 0
-  if tval > vhalf
-    let got = 1
-  end
-  if got <> expect
-    let wrong = wrong + 1
+
+  let tfrom = (n + 0.25) * tclk
+  let tlatch = -1
+  meas tran tlatch when clock=0 rise=1 td=$&tfrom
+  let tread = tlatch + tclk / 2
+  let tcapture = -1
+  meas tran tcapture when v(ckl)=$&vhalf rise=1 td=$&tread
+  let tmove = (n + 0.5) * tclk + tedgec / 2 + tlagc
+  if (tlatch < tfrom) | (tlatch > tmove) | (tcapture < tread)
+    let missing = missing + 1
+  else
+    meas tran tvalue find v(t) at=$&tcapture
+    if expect = 1
+      if tvalue < vhigh
+        let wrong = wrong + 1
+      end
+    else
+      if tvalue > vlow
+        let wrong = wrong + 1
+      end
+    end
   end
 
   * t toggles on every 1/2 LSB cycle
   if (phase = 1) | (phase = 3)
-    let tfrom = (n + 0.75) * tper
-    let tedge = -1
     let tcross = -1
-    meas tran tedge when v(ckcp)=v(ckcn) rise=1 td=$&tfrom
-    meas tran tcross when v(t)=$&vhalf cross=1 td=$&tedge
-    if (tedge < 0) | (tcross < tedge)
-      let delay_worst = tper
+    meas tran tcross when v(t)=$&vhalf cross=1 td=$&tlatch
+    if (tcross < tlatch) | (tcross > tlatch + tclk)
+      let missing = missing + 1
     else
-      if tcross - tedge > delay_worst
-        let delay_worst = tcross - tedge
+      if tcross - tlatch > delay
+        let delay = tcross - tlatch
       end
     end
   end
@@ -187,12 +118,26 @@ end
 * ----------------------------------------------------------------------------
 * Latch swing
 * ----------------------------------------------------------------------------
-* Cycle m is a full-scale cycle late in the run, latched at edge m+1.
+* Cycle m is a +full cycle late in the run. The master tracks it up to its
+* latching edge and holds it until the next falling edge, while the slave
+* passes it. The slave then holds it until the next latching edge. Each
+* level is read an eighth of a period before the clock crossing that ends
+* its phase, ahead of the clock edge.
 let m = ncycles - 6
-let m = m - (m % 4)
-let t_track = (m + 1) * tper - 20p
-let t_high  = (m + 1.45) * tper
-let t_low   = (m + 1.95) * tper
+let m = m - ((m - 1) % 4)
+let tfrom = (m + 0.25) * tclk
+let tm_rise = -1
+let tm_fall = -1
+let tm_next = -1
+meas tran tm_rise when clock=0 rise=1 td=$&tfrom
+meas tran tm_fall when clock=0 fall=1 td=$&tm_rise
+meas tran tm_next when clock=0 rise=1 td=$&tm_fall
+if (tm_rise < tfrom) | (tm_fall < tm_rise) | (tm_next < tm_fall)
+  let missing = missing + 1
+end
+let t_track = tm_rise - tclk / 8
+let t_high  = tm_fall - tclk / 8
+let t_low   = tm_next - tclk / 8
 meas tran mp_a find v(xdut.xms.mp) at=$&t_track
 meas tran mn_a find v(xdut.xms.mn) at=$&t_track
 meas tran mp_b find v(xdut.xms.mp) at=$&t_high
@@ -201,18 +146,51 @@ meas tran sp_b find v(xdut.sp) at=$&t_high
 meas tran sn_b find v(xdut.sn) at=$&t_high
 meas tran sp_c find v(xdut.sp) at=$&t_low
 meas tran sn_c find v(xdut.sn) at=$&t_low
+
+* ----------------------------------------------------------------------------
+* Clock edge at the slice
+* ----------------------------------------------------------------------------
+* 10-90 % of the differential clock between the levels settled just before
+* each edge of cycle m
+meas tran clock_high find clock at=$&t_high
+meas tran clock_low  find clock at=$&t_track
+let c10 = clock_low + 0.1 * (clock_high - clock_low)
+let c90 = clock_low + 0.9 * (clock_high - clock_low)
+let tfrom = tm_rise - tclk / 4
+let tback = tm_fall - tclk / 4
+let t_rise = -1
+let t_fall = -1
+meas tran t_rise trig clock val=$&c10 rise=1 td=$&tfrom targ clock val=$&c90 rise=1 td=$&tfrom
+meas tran t_fall trig clock val=$&c90 fall=1 td=$&tback targ clock val=$&c10 fall=1 td=$&tback
+if (t_rise <= 0) | (t_fall <= 0) | (clock_high - clock_low < 0.1)
+  let missing = missing + 1
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
 let swing_master_track = 1000 * abs(mp_a - mn_a)
 let swing_master_latch = 1000 * abs(mp_b - mn_b)
 let swing_slave_pass   = 1000 * abs(sp_b - sn_b)
 let swing_slave_hold   = 1000 * abs(sp_c - sn_c)
-let delay_ps = 1e12 * delay_worst
+let delay_ps = 1e12 * delay
+let edge_ps  = 1e12 * t_rise
+if t_fall > t_rise
+  let edge_ps = 1e12 * t_fall
+end
 
-echo "wrong_decisions = $&wrong"
-echo "latch_swing_mv = $&swing_master_track"
-echo "latch_swing_mv = $&swing_master_latch"
-echo "latch_swing_mv = $&swing_slave_pass"
-echo "latch_swing_mv = $&swing_slave_hold"
-echo "decision_delay_ps = $&delay_ps"
+if missing > 0
+  echo "overdrive: $&missing measures failed, no figures"
+else
+  echo "wrong_decisions = $&wrong"
+  echo "latch_swing_mv = $&swing_master_track"
+  echo "latch_swing_mv = $&swing_master_latch"
+  echo "latch_swing_mv = $&swing_slave_pass"
+  echo "latch_swing_mv = $&swing_slave_hold"
+  echo "decision_delay_ps = $&delay_ps"
+  echo "clock_edge_ps = $&edge_ps"
+end
+rusage time totiter
 .endc
 
 .end

@@ -23,8 +23,8 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
-save code3 code2 code1 code0 dvdd fclk_value
+save code3 code2 code1 code0 ckl dvdd fclk_value
 tran 5p 90n
-write sine.raw code3 code2 code1 code0 dvdd fclk_value
+write sine.raw code3 code2 code1 code0 ckl dvdd fclk_value
 .endc
 .end

@@ -1,75 +1,71 @@
-startup: replica reference after a supply ramp from zero
+startup: replica reference after a supply ramp, whole converter on vbn
 * ============================================================================
 * startup.sp  replica reference start-up from a supply ramp
 * ============================================================================
+* The bench clock is held at its levels with no edges during the ramp. A
+* running clock over the 600 ns settle would cost hours of CPU, and its kick
+* on vbn is measured by the thresholds bench as vbn ripple.
 
 * ----------------------------------------------------------------------------
-* Supplies and reference
+* Supplies, reference and static clock
 * ----------------------------------------------------------------------------
-* Both rails ramp from 0 V in 100 ns through 2 ohm. The DC value holds for
-* the operating point that gives the expected current.
-Vsup     vsups   0       dc {vdd}  pwl(0 0 100n {vdd})
+* Every bench source ramps from 0 V in 100 ns with the rails, through its
+* own source resistance. The DC values give the operating point that sets
+* the expected current.
+.param tramp = 100n
+Vsup     vsups   0       dc {vdd}  pwl(0 0 {tramp} {vdd})
 Rsup     vsups   vcc     2
-Vdsup    dvdds   0       dc {dvdd} pwl(0 0 100n {dvdd})
+Vdsup    dvdds   0       dc {dvdd} pwl(0 0 {tramp} {dvdd})
 Rdsup    dvdds   dvdd    2
-Vref     vrefs   0       0.5
+Vref     vrefs   0       dc 0.5    pwl(0 0 {tramp} 0.5)
 Rref     vrefs   vref    1k
+Vckp     ckps    0       dc 1.525  pwl(0 0 {tramp} 1.525)
+Vckn     ckns    0       dc 1.775  pwl(0 0 {tramp} 1.775)
+Rckp     ckps    ckp     50
+Rckn     ckns    ckn     50
+Vinp     inps    0       dc 1.65   pwl(0 0 {tramp} 1.65)
+Vinn     inns    0       dc 1.65   pwl(0 0 {tramp} 1.65)
+Rinp     inps    vinp    50
+Rinn     inns    vinn    50
 
 * ----------------------------------------------------------------------------
-* Device under test
+* Whole converter
 * ----------------------------------------------------------------------------
-Xbias    vref    vbn     vcc  0  bias
-
-* ----------------------------------------------------------------------------
-* vbn load stand-in
-* ----------------------------------------------------------------------------
-* Stands in for the converter until adc_core carries the whole load: 350 unit
-* tails fed from vcc through 100 ohm (drains near 0.75 V), the trunk wire,
-* and the ladder's filtered copy of vbn with ten sink units behind it.
-XMload   dload   vbn     0  0  sg13_hv_nmos w=10u l=1u ng=2 m=350 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-Rload    vcc     dload   100
-XCtrunk  vbn     0       cparasitic c=150f
-XRfilt   vbn     vbnf    0  rppd w=1u l=190u b=0
-XCfilt   vbnf    0       cap_cmim w=26u l=26u
-XMsink   dsink   vbnf    0  0  sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-Rsink    vcc     dsink   1k
+.include ../spice/adc_core.spice
+Xadc     vinp vinn ckp ckn vref vcc dvdd 0
++        t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ckl adc_core
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear
+save xadc.xbias.vr xadc.vbn vcc i(vsup)
 
 * ----------------------------------------------------------------------------
-* Expected current from the operating point
+* Expected currents from the operating point
 * ----------------------------------------------------------------------------
 op
-let vr_op   = v(xbias.vr)
-let vbn_op  = v(vbn)
-let tail_op = (v(vcc) - v(dload))/100/350
+let vr_op   = v(xadc.xbias.vr)
+let vbn_op  = v(xadc.vbn)
 let isup_op = -i(vsup)
-let isink_op = (v(vcc) - v(dsink))/1k
 
 * ----------------------------------------------------------------------------
 * Ramp and settle
 * ----------------------------------------------------------------------------
-tran 0.2n 1u 0 1n
-meas tran vr_end  avg v(xbias.vr) from=950n to=1u
-meas tran vbn_end avg v(vbn)      from=950n to=1u
-meas tran dload_end avg v(dload)  from=950n to=1u
-meas tran vcc_end avg v(vcc)      from=950n to=1u
+tran 0.5n 600n 0 2n
+meas tran vr_end   avg v(xadc.xbias.vr) from=560n to=600n
+meas tran isup_end avg i(vsup)          from=560n to=600n
 
-* The replica branch current is v(vr) over the same resistor, so the ratio of
-* voltages is the ratio of currents. The tail bank is held to the same bound.
-let ref_error  = 100*abs(vr_end - op1.vr_op)/op1.vr_op
-let tail_end   = (vcc_end - dload_end)/100/350
-let tail_error = 100*abs(tail_end - op1.tail_op)/op1.tail_op
-let current_error_pct = (ref_error + tail_error + abs(ref_error - tail_error))/2
-let unit_tail_ua = 1e6*op1.tail_op
-let bias_supply_ma = 1e3*(op1.isup_op - 350*op1.tail_op - op1.isink_op)
+* The replica branch current is v(vr) over its own resistor, so the ratio of
+* voltages is the ratio of currents. The converter's supply current, the sum
+* of every tail, is held to the same bound.
+let ref_error    = 100*abs(vr_end - op1.vr_op)/op1.vr_op
+let supply_error = 100*abs(-isup_end - op1.isup_op)/op1.isup_op
+let current_error_pct = (ref_error + supply_error + abs(ref_error - supply_error))/2
+let supply_ma = 1e3*op1.isup_op
 echo "current_error_pct = $&current_error_pct"
-echo "tail_error_pct = $&tail_error"
+echo "supply_error_pct = $&supply_error"
 echo "vbn_v = $&op1.vbn_op"
-echo "unit_tail_ua = $&unit_tail_ua"
-echo "bias_supply_ma = $&bias_supply_ma"
+echo "vcc_ma = $&supply_ma"
 .endc
 
 .end

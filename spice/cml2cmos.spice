@@ -18,15 +18,17 @@ XC2   en    dn    cap_cmim w=3.6u l=3.6u
 
 * thin-oxide loads
 * Diodes clamp dp and dn below 0.8 V. The cross-coupled pair of the same width
-* makes a current-mode latch with a few uA of hysteresis, which a full CML
-* swing always overrides, and leaves the low side near 2 uA.
+* cancels the diode conductance, so the 11 uA difference swings dp and dn by
+* 0.2 V; it sits at the edge of a latch, so a mismatch draw can leave a few
+* mV of hysteresis, which a CML swing overrides.
 XM1   dp    dp    gnd   gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2   dn    dn    gnd   gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3   dp    dn    gnd   gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4   dn    dp    gnd   gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * dvdd comparator
-* dp pulls x up through the PMOS mirror, dn pulls it down, both 1:2
+* dp pulls x up through the PMOS mirror, dn pulls it down, both 1:2; the
+* threshold sits about 25 mV off zero, so the input needs a full CML swing
 XM5   pm    dp    gnd   gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6   pm    pm    dvdd  dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM7   x     pm    dvdd  dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -20,7 +20,7 @@ XRp0   topp  tp1   gnd  rsil w=10u l=0.5u b=0
 * segments
 * 25 ohm each (rppd w=8u l=0.5u, 260 ohm/sq plus heads) at 0.5 mA a
 * string. At 50 ohm and 0.25 mA the far taps settled with a 210 ps time
-* constant and the spread between slices passed 1.5 mV rms.
+* constant and the spread between slices passed 1.5 mV rms at 27 C.
 XRp1   tp1   tp2   gnd  rppd w=8u l=0.5u b=0
 XRp2   tp2   tp3   gnd  rppd w=8u l=0.5u b=0
 XRp3   tp3   tp4   gnd  rppd w=8u l=0.5u b=0
@@ -37,7 +37,7 @@ XRp13  tp13  tp14  gnd  rppd w=8u l=0.5u b=0
 XRp14  tp14  tp15  gnd  rppd w=8u l=0.5u b=0
 
 * sink, 10 units
-* 0.5 mA; drain at the top less 0.175 V, 1.05 V lowest at slow_cold
+* 0.5 mA; drain at the top less 0.175 V, 1.03 V lowest at slow_cold
 XMp    tp15  vbf   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * ----------------------------------------------------------------------------

@@ -49,7 +49,7 @@ XQ12  els   ckcn  el    gnd  npn13G2 Nx=1
 
 * tails
 * gain 5 units (0.25 mA), latch 6 units (0.3 mA); drains at clock high - VBE,
-* 0.63 V at slow_cold
+* 0.52 V lowest at slow_cold
 XM1   eg    vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XM2   el    vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=6 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 

@@ -19,7 +19,7 @@ XQ2c  cn    inn   tail  gnd  npn13G2 Nx=1
 XQ2d  cn    inn   tail  gnd  npn13G2 Nx=1
 
 * cascodes
-* emitters at vcas - VBE = vcc - 1.1 V, input VCE 0.5 to 0.8 V
+* emitters at vcas - VBE = vcc - 1.1 V, input VCE 0.55 to 0.9 V
 XQ3   outn  vcas  cp    gnd  npn13G2 Nx=1
 XQ4   outp  vcas  cn    gnd  npn13G2 Nx=1
 
@@ -30,14 +30,15 @@ XR1   vcc   outn  gnd  rppd w=2u l=7.4u b=0
 XR2   vcc   outp  gnd  rppd w=2u l=7.4u b=0
 
 * tail, 4 units
-* 0.2 mA; drain at the higher base - VBE, 0.42 V lowest at slow_cold
+* 0.2 mA; drain at the higher base - VBE, 0.49 V lowest at slow_cold
 XM1   tail  vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * cascode base
-* one unit through 6.5 kohm puts vcas 0.33 V under vcc, and I*R holds over
-* corners with the replica bias (2.05 V at 2.375 V, 2.30 V at 2.625 V)
-XR3   vcc   vcas  gnd  rppd w=1u l=25u b=0
-XM2   vcas  vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* a quarter unit through 23 kohm puts vcas 0.33 V under vcc, and I*R holds
+* over corners with the replica bias (2.05 V at 2.375 V, 2.30 V at 2.625 V);
+* the two cascode base currents shift it by about 10 mV
+XR3   vcc   vcas  gnd  rppd w=0.5u l=44u b=0
+XM2   vcas  vbn   gnd  gnd  sg13_hv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XC1   vcas  gnd   cap_cmim w=8u l=8u
 
 .ends preamp

@@ -27,7 +27,7 @@ XMt2  emn   vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=8 as=3.4p ad=1.9p ps=
 * the input pair alone would see 1.6 V collector to emitter. At slow_cold a
 * full-scale input leaves the input pair VBC near +0.27 V, the least any
 * cascode allows with a 1.65 V input common mode. In hold the load drop
-* takes the cascode VBC to +0.43 V, where the model's BC current stays
+* takes the cascode VBC to +0.44 V, where the model's BC current stays
 * in the nA range.
 XQ3   loadp vcc   casp  gnd  npn13G2 Nx=1
 XQ4   loadn vcc   casn  gnd  npn13G2 Nx=1
@@ -97,8 +97,9 @@ XQ13  ocp   holdp oep   gnd  npn13G2 Nx=1
 XQ14  ocn   holdn oen   gnd  npn13G2 Nx=1
 
 * degeneration
-* 760 ohm, gain 2 x 680 / 870 = 1.57 less losses restores the input
-* pair's 0.75
+* 760 ohm; by hand 2 x 680 / 863 = 1.58, about 1.4 once the emitter
+* resistance, cascode and bleed losses are counted, which restores the
+* 0.74 of the input pair and followers
 XRe2  oep   oen   gnd  rppd w=2u l=5.6u b=0
 
 * tails, 10 units each
@@ -116,7 +117,10 @@ XQ15  restp vcas  ocp   gnd  npn13G2 Nx=1
 XQ16  restn vcas  ocn   gnd  npn13G2 Nx=1
 
 * loads
-* 680 ohm x 0.25 mA = 0.17 V under vcc, swing +-0.1 V at full scale
+* 680 ohm x 0.25 mA = 0.17 V under vcc, swing +-0.1 V at full scale.
+* A 0.12 V drop was tried and gave HD3 of -40 dBc, because the cascode
+* current then swings 83 % and the bleed resistor takes part of the
+* signal at the peaks.
 XRl1  vcc   restp gnd  rppd w=2u l=4.96u b=0
 XRl2  vcc   restn gnd  rppd w=2u l=4.96u b=0
 

@@ -30,11 +30,18 @@ def staircase(time, values, offset=0.0):
     return numpy.asarray(values, dtype=float)[index]
 
 
-def code_vectors(time, codes, latency, level=1.2):
-    """Bit nodes that show codes[n] from (n + latency - 0.5) periods on."""
+def logic_clock(time, delay=0.4, level=1.2):
+    """Logic clock rising at (n + delay) periods, high for half a period."""
+    phase = numpy.mod(time / PERIOD - delay, 1.0)
+    return numpy.where(phase < 0.5, level, 0.0)
+
+
+def code_vectors(time, codes, latency, level=1.2, delay=0.4):
+    """Bit nodes that show codes[n] from the logic clock edge at n + latency + delay."""
     codes = numpy.asarray(codes, dtype=int)
     vectors = {"time": time, "v(fclk_value)": numpy.full(len(time), FCLK),
-               "v(dvdd)": numpy.full(len(time), level)}
+               "v(dvdd)": numpy.full(len(time), level),
+               "v(ckl)": logic_clock(time, delay, level)}
     for bit in range(4):
-        vectors[f"v(code{bit})"] = level * staircase(time, (codes >> bit) & 1, latency - 0.5)
+        vectors[f"v(code{bit})"] = level * staircase(time, (codes >> bit) & 1, latency + delay)
     return vectors

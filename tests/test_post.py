@@ -8,8 +8,9 @@ import pytest
 
 import codes
 import spectrum
+import spread
 import thresholds
-from rawfile import FCLK, PERIOD, code_vectors, staircase, timeline, write_raw
+from rawfile import FCLK, PERIOD, code_vectors, logic_clock, staircase, timeline, write_raw
 from records import RecordError, read_table
 
 LENGTH = 128
@@ -68,7 +69,7 @@ def test_spectrum_rejects_incoherent_bin():
 def test_spectrum_cli_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     status = spectrum.main(["sndr", "absent.raw", "--first", "0", "--samples", "128",
-                            "--offset", "2.5", "--bin", "59"])
+                            "--latency", "2", "--bin", "59"])
     assert status == 1
     assert "file not found" in capsys.readouterr().err
 
@@ -91,9 +92,9 @@ def test_spectrum_cli_codes(tmp_path, monkeypatch, capsys):
     time = timeline(LENGTH + 8)
     codes = numpy.floor((tone(0.2, SIGNAL_BIN) + 0.2) / 0.025).clip(0, 15).astype(int)
     samples = numpy.concatenate([numpy.zeros(3, int), codes, numpy.zeros(5, int)])
-    write_raw(tmp_path / "sine.raw", code_vectors(time, samples, 2.5))
+    write_raw(tmp_path / "sine.raw", code_vectors(time, samples, 2))
     status = spectrum.main(["sndr", "sine.raw", "--first", "3", "--samples", "128",
-                            "--offset", "2.5", "--bin", "59"])
+                            "--latency", "2", "--bin", "59"])
     assert status == 0
     expected = spectrum.sndr_db(codes, SIGNAL_BIN)
     assert capsys.readouterr().out.strip() == f"sndr_db = {expected:.4g}"
@@ -119,8 +120,8 @@ def test_codes_cli(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     ramp = [min(15, k // 8) for k in range(128)]
     time = timeline(136)
-    write_raw(tmp_path / "ramp.raw", code_vectors(time, [0] * 4 + ramp + [15] * 4, 2.5))
-    assert codes.main(["ramp.raw", "--first", "4", "--samples", "128", "--latency", "2.5",
+    write_raw(tmp_path / "ramp.raw", code_vectors(time, [0] * 4 + ramp + [15] * 4, 2))
+    assert codes.main(["ramp.raw", "--first", "4", "--samples", "128", "--latency", "2",
                        "--table", "codes.txt"]) == 0
     assert capsys.readouterr().out.split("\n")[:2] == ["codes_seen = 16", "code_reversals = 0"]
     assert read_table(str(tmp_path / "codes.txt"))["code"][127] == 15
@@ -130,10 +131,21 @@ def test_codes_cli_off_by_one_latency_is_seen(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     ramp = [min(15, k // 8) for k in range(128)]
     time = timeline(136)
-    write_raw(tmp_path / "ramp.raw", code_vectors(time, [0] * 4 + ramp + [15] * 4, 3.5))
-    assert codes.main(["ramp.raw", "--first", "4", "--samples", "128", "--latency", "2.5",
+    write_raw(tmp_path / "ramp.raw", code_vectors(time, [0] * 4 + ramp + [15] * 4, 3))
+    assert codes.main(["ramp.raw", "--first", "4", "--samples", "128", "--latency", "2",
                        "--table", "codes.txt"]) == 0
     assert read_table(str(tmp_path / "codes.txt"))["code"][8] == 0
+    assert read_table(str(tmp_path / "codes.txt"))["code"][9] == 1
+
+
+def test_codes_follow_a_slow_logic_clock(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ramp = [min(15, k // 8) for k in range(128)]
+    time = timeline(136)
+    write_raw(tmp_path / "ramp.raw", code_vectors(time, [0] * 4 + ramp + [15] * 4, 2, delay=0.85))
+    assert codes.main(["ramp.raw", "--first", "4", "--samples", "128", "--latency", "2",
+                       "--table", "codes.txt"]) == 0
+    assert read_table(str(tmp_path / "codes.txt"))["code"][8] == 1
 
 
 # thresholds
@@ -159,6 +171,7 @@ def ramp_raw(path, levels, cycles=40, span=0.06, delay=0.0):
     clock = -numpy.sin(2 * numpy.pi * time / PERIOD)
     latched = numpy.floor(time / PERIOD - 0.5) + 0.5
     vectors = {"time": time, "v(fclk_value)": numpy.full(len(time), FCLK),
+               "v(dvdd)": numpy.full(len(time), 1.2), "v(ckl)": logic_clock(time),
                "v(inp)": 1.5 + vin / 2, "v(inn)": 1.5 - vin / 2,
                "v(ckp)": 1.5 + clock / 8, "v(ckn)": 1.5 - clock / 8}
     vin_latched = -span + 2 * span * (latched * PERIOD) / time[-1]
@@ -264,3 +277,39 @@ def test_read_table_rejects_garbled(tmp_path):
     (tmp_path / "noheader.txt").write_text("0.1 0.2 0\n")
     with pytest.raises(RecordError, match="header"):
         read_table(str(tmp_path / "noheader.txt"))
+
+
+# settling spread
+
+
+def test_spread_removes_static_steps():
+    top = numpy.sin(numpy.arange(64))
+    taps = [top + 0.0125 * k for k in range(15)]
+    assert spread.settling_spread(top, taps) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_spread_known_answer():
+    top = numpy.zeros(64)
+    signs = numpy.where(numpy.arange(64) % 2 == 0, 1.0, -1.0)
+    # two taps with errors of +-1 mV in opposite senses: 1 mV from their mean
+    taps = [0.001 * signs, -0.001 * signs]
+    assert spread.settling_spread(top, taps) == pytest.approx(0.001, rel=1e-9)
+    # a common error on every tap is no spread
+    assert spread.settling_spread(top, [0.002 * signs, 0.002 * signs]) == pytest.approx(0.0)
+
+
+def test_spread_cli(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = timeline(20)
+    signs = numpy.where(numpy.arange(20) % 2 == 0, 1.0, -1.0)
+    vectors = {"time": time, "v(fclk_value)": numpy.full(len(time), FCLK),
+               "v(topp)": numpy.full(len(time), 1.5), "v(topn)": numpy.full(len(time), 1.5)}
+    for k, sense in ((1, 1.0), (2, -1.0)):
+        vectors[f"v(tp{k})"] = 1.5 + staircase(time, 0.002 * sense * signs)
+        vectors[f"v(tn{k})"] = numpy.full(len(time), 1.5)
+    write_raw(tmp_path / "th.raw", vectors)
+    assert spread.main(["th.raw", "--top", "topp,topn", "--tap", "tp{k},tn{k}", "--taps", "2",
+                        "--first", "2", "--samples", "16", "--offset", "0.5"]) == 0
+    assert capsys.readouterr().out.strip() == "settle_spread_mv = 2"
+    assert spread.main(["th.raw", "--top", "topp,topn", "--tap", "tq{k},tn{k}", "--taps", "2",
+                        "--first", "2", "--samples", "16", "--offset", "0.5"]) == 1

@@ -36,7 +36,8 @@ def test_devices_flatten_names(tmp_path):
     assert rows[3] == "xdut.xsecond.xq2 outn xdut.midn xdut.xsecond.tail"
     tails = (tmp_path / "tail_nodes.txt").read_text().split("\n")[1:]
     assert tails[0] == "xdut.xfirst.xm1 xdut.xfirst.tail vbn 0"
-    assert tails[2] == "xdut.xmbias vbn vbn 0"
+    assert tails[1] == "xdut.xsecond.xm1 xdut.xsecond.tail vbn 0"
+    assert tails[2] == ""
     assert ".save v(xdut.midp)" in (tmp_path / "save.spice").read_text()
 
 

@@ -2,7 +2,10 @@
 # ============================================================================
 # devices.py  flattened HBT and tail lists of the converter
 # ============================================================================
-"""List every npn13G2 and every vbn-fed NMOS of a hierarchy with ngspice names.
+"""List every npn13G2 and every tail NMOS of a hierarchy with ngspice names.
+
+A tail is a thick-oxide NMOS with its source on ground that is not
+diode-connected.
 
 The stress bench saves only the terminals named here, and its post script
 reads this list to find the largest collector-emitter and base-collector
@@ -116,7 +119,7 @@ def main(argv=None):
 
     hbts = [(path, nodes) for path, kind, nodes in leaves if kind == HBT]
     tails = [(path, nodes) for path, kind, nodes in leaves
-             if kind in NMOS and "vbn" in nodes[1].split(".")[-1]]
+             if kind in NMOS and nodes[2] == "0" and nodes[1] != nodes[0]]
     if not hbts:
         print("devices: no npn13G2 found", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from records import RecordError, figure, run_folder  # noqa: E402
-from waves import clock_period, codes_at, cycle_instants, read_raw  # noqa: E402
+from waves import code_instants, codes_at, read_raw  # noqa: E402
 
 
 def integer_codes(values, bits=4):
@@ -42,18 +42,18 @@ def code_reversals(codes, rising=True):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", help="raw file in the run folder with code3..code0, dvdd, fclk_value")
+    parser.add_argument("raw", help="raw file with code3..code0, ckl, dvdd and fclk_value")
     parser.add_argument("--first", type=int, required=True, help="first sampled cycle")
     parser.add_argument("--samples", type=int, required=True)
-    parser.add_argument("--latency", type=float, required=True, help="periods from sample to code")
+    parser.add_argument("--latency", type=int, required=True,
+                        help="logic clock edges from a sample to its code")
     parser.add_argument("--falling", action="store_true", help="the ramp falls")
     parser.add_argument("--table", help="also write the codes to this file in the run folder")
     args = parser.parse_args(argv)
 
     try:
         vectors = read_raw(os.path.join(run_folder(), args.raw))
-        period = clock_period(vectors)
-        instants = cycle_instants(period, args.first, args.samples, args.latency)
+        instants = code_instants(vectors, args.first, args.samples, args.latency)
         codes = integer_codes(codes_at(vectors, instants))
     except RecordError as error:
         print(f"codes: {error}", file=sys.stderr)

@@ -14,7 +14,8 @@ import numpy
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from codes import integer_codes  # noqa: E402
 from records import RecordError, figure, run_folder  # noqa: E402
-from waves import at, clock_period, codes_at, cycle_instants, differential, read_raw  # noqa: E402
+from waves import (at, clock_period, code_instants, codes_at, cycle_instants,  # noqa: E402
+                   differential, read_raw)
 
 
 def power_spectrum(samples):
@@ -67,19 +68,26 @@ def main(argv=None):
     parser.add_argument("--signal", help="node or 'p,n' pair to sample; default the output code")
     parser.add_argument("--first", type=int, required=True, help="first sampled cycle")
     parser.add_argument("--samples", type=int, required=True, help="record length")
-    parser.add_argument("--offset", type=float, required=True,
-                        help="periods from the start of a cycle to its sample")
+    parser.add_argument("--offset", type=float,
+                        help="periods from the start of a cycle to its sample (--signal)")
+    parser.add_argument("--latency", type=int,
+                        help="logic clock edges from a sample to its code (output code)")
     parser.add_argument("--bin", type=int, required=True, help="signal bin of the record")
     parser.add_argument("--table", help="also write the record to this file in the run folder")
     args = parser.parse_args(argv)
 
     try:
         vectors = read_raw(os.path.join(run_folder(), args.raw))
-        period = clock_period(vectors)
-        instants = cycle_instants(period, args.first, args.samples, args.offset)
         if args.signal:
+            if args.offset is None:
+                raise RecordError("--signal needs --offset")
+            period = clock_period(vectors)
+            instants = cycle_instants(period, args.first, args.samples, args.offset)
             record = at(vectors["time"], differential(vectors, args.signal), instants)
         else:
+            if args.latency is None:
+                raise RecordError("the output code needs --latency")
+            instants = code_instants(vectors, args.first, args.samples, args.latency)
             record = integer_codes(codes_at(vectors, instants))
         value = (sndr_db(record, args.bin) if args.measure == "sndr"
                  else harmonic_dbc(record, args.bin, 3))

@@ -20,7 +20,8 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from records import RecordError, figure, run_folder  # noqa: E402
-from waves import at, clock_period, crossings, cycle_instants, differential, edge_after, read_raw  # noqa: E402
+from waves import (at, clock_period, crossings, cycle_instants, differential,  # noqa: E402
+                   edge_after, logic_clock_edges, read_raw, vector)
 
 
 def decision_flip(decisions):
@@ -73,17 +74,18 @@ def sample_ramp(vectors, args, count):
     nominal = cycle_instants(period, args.first, args.samples, 0.0)
     hold = edge_after(falls, nominal, "falling clock")
     latch = edge_after(rises, hold, "rising clock")
+    # The logic clock rises after each falling sample-clock edge, so the
+    # decision of a latching edge is read where the first register reads it.
+    level = float(numpy.atleast_1d(vector(vectors, "dvdd"))[0])
+    capture = edge_after(logic_clock_edges(vectors, args.capture), latch + period / 2, "logic clock")
     table = {"vin": list(at(time, differential(vectors, args.input),
                             hold if args.input_edge == "falling" else latch))}
     for k in range(1, count + 1):
         master = differential(vectors, args.master.format(k=k))
         decided = differential(vectors, args.decision.format(k=k))
-        level = float(numpy.max(decided))
-        if level <= 0:
-            raise RecordError(f"decision {args.decision.format(k=k)} never rises")
         table[f"m{k}"] = list(at(time, master, latch + args.delay))
         table[f"d{k}"] = [1.0 if value > level / 2 else 0.0
-                          for value in at(time, decided, latch + 0.75 * period)]
+                          for value in at(time, decided, capture)]
     return table
 
 
@@ -97,6 +99,7 @@ def main(argv=None):
                         help="clock edge at which the input is sampled")
     parser.add_argument("--master", required=True, help="'p,n' master outputs, {k} for the index")
     parser.add_argument("--decision", required=True, help="decision node, {k} for the index")
+    parser.add_argument("--capture", default="ckl", help="logic clock node")
     parser.add_argument("--delay", type=float, required=True,
                         help="seconds from the latching edge to the master sample")
     parser.add_argument("--first", type=int, required=True)

@@ -101,6 +101,26 @@ def edge_after(edges, instants, name="clock"):
     return edges[index]
 
 
+def logic_clock_edges(vectors, node="ckl"):
+    """Rising crossings of the logic clock through half the logic supply."""
+    level = float(numpy.atleast_1d(vector(vectors, "dvdd"))[0])
+    edges = crossings(vectors["time"], vector(vectors, node) - level / 2, rising=True)
+    if len(edges) < 2:
+        raise RecordError(f"logic clock {node} has {len(edges)} rising edges")
+    return edges
+
+
+def code_instants(vectors, first, count, latency):
+    """Half a period after the logic clock edge that follows (n + latency) periods.
+
+    The code of the sample held at n periods leaves the retime register on
+    that edge, whatever the converter delay at the corner.
+    """
+    period = clock_period(vectors)
+    nominal = cycle_instants(period, first, count, latency)
+    return edge_after(logic_clock_edges(vectors), nominal, "logic clock") + period / 2
+
+
 def codes_at(vectors, instants, bits=4):
     """Output code from the bit nodes code<bits-1> .. code0 at given instants."""
     time = vectors["time"]
