@@ -24,6 +24,7 @@ offset: slice input-referred offset from a clocked ramp on the converter's clock
 * samples that the threshold script reads
 .param tstart = {first*tclk}
 .param tstop  = {(first+samples)*tclk}
+.csparam tend = {(first+samples+1.5)*tclk}
 
 Vrp      srcp  mid8  pwl(0 {-span/4} {tstart} {-span/4} {tstop} { span/4})
 Vrn      srcn  mid8  pwl(0 { span/4} {tstart} { span/4} {tstop} {-span/4})
@@ -37,10 +38,6 @@ save v(srcp) v(srcn) v(ckcp15) v(ckcn15) v(xdut.xms.mp) v(xdut.xms.mn)
 * ----------------------------------------------------------------------------
 * Transient
 * ----------------------------------------------------------------------------
-* The operating point runs first, on its own, so that a failed one stops the
-* run here rather than in a transient from a guessed state.
-op
-let tend = (first + samples + 1.5) / fclk
 tran 2p $&tend 0 5p
 write offset.raw v(srcp) v(srcn) v(ckcp15) v(ckcn15) v(xdut.xms.mp) v(xdut.xms.mn)
 +     v(t) v(ckl) v(dvdd) v(fclk_value)

@@ -20,11 +20,12 @@ overdrive: slice recovery from full scale to 1/2 LSB on the converter's clock
 .csparam tlagc   = {tlag}
 .csparam tedgec  = {tedge}
 
+
 * ----------------------------------------------------------------------------
 * Input pattern
 * ----------------------------------------------------------------------------
-* Four-cycle pattern +full, -half, -full, +half, from cycle 1 on; cycle n is
-* latched at (n + 1/2) tclk. Each value is reached along a straight line
+* Four-cycle pattern +full, -half, -full, +half, from cycle 1 of the running
+* clock on; cycle n is latched at (n + 1/2) tclk after the power-up. Each value is reached along a straight line
 * over the track phase before its sample, as the T/H output follows its
 * input, so the slice sees the new value only at its hold edge. The line
 * starts tlag after the bench latching edge, later than the buffer and
@@ -63,12 +64,14 @@ let clock = v(ckcp15) - v(ckcn15)
 * half a period later. A value within 20 % of dvdd from the middle counts as
 * wrong, because the register could take either. Every failed measure, and
 * every latching edge later than the start of the next input move, sets
-* missing, and then no figure is printed.
+* missing, and then no figure is printed. A wrong 1/2 LSB decision leaves
+* its delay unmeasured, and then only the delay is not printed.
 let vhalf   = dvddc / 2
 let vhigh   = 0.8 * dvddc
 let vlow    = 0.2 * dvddc
 let wrong   = 0
 let missing = 0
+let nodelay = 0
 let delay   = 0
 let n = 2
 while n < ncycles
@@ -85,19 +88,23 @@ while n < ncycles
   let tcapture = -1
   meas tran tcapture when v(ckl)=$&vhalf rise=1 td=$&tread
   let tmove = (n + 0.5) * tclk + tedgec / 2 + tlagc
+  let right = 0
   if (tlatch < tfrom) | (tlatch > tmove) | (tcapture < tread)
     let missing = missing + 1
   else
     meas tran tvalue find v(t) at=$&tcapture
     if expect = 1
-      if tvalue < vhigh
-        let wrong = wrong + 1
+      if tvalue > vhigh
+        let right = 1
       end
     else
-      if tvalue > vlow
-        let wrong = wrong + 1
+      if tvalue < vlow
+        let right = 1
       end
     end
+  end
+  if right = 0
+    let wrong = wrong + 1
   end
 
   * t toggles on every 1/2 LSB cycle
@@ -105,7 +112,11 @@ while n < ncycles
     let tcross = -1
     meas tran tcross when v(t)=$&vhalf cross=1 td=$&tlatch
     if (tcross < tlatch) | (tcross > tlatch + tclk)
-      let missing = missing + 1
+      if right = 1
+        let missing = missing + 1
+      else
+        let nodelay = nodelay + 1
+      end
     else
       if tcross - tlatch > delay
         let delay = tcross - tlatch
@@ -187,8 +198,12 @@ else
   echo "latch_swing_mv = $&swing_master_latch"
   echo "latch_swing_mv = $&swing_slave_pass"
   echo "latch_swing_mv = $&swing_slave_hold"
-  echo "decision_delay_ps = $&delay_ps"
   echo "clock_edge_ps = $&edge_ps"
+  if nodelay > 0
+    echo "overdrive: $&nodelay wrong 1/2 LSB decisions, no delay"
+  else
+    echo "decision_delay_ps = $&delay_ps"
+  end
 end
 rusage time totiter
 .endc

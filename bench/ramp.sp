@@ -10,12 +10,14 @@ ramp: 128-cycle ramp through the converter and its logic
 .param vstop  = 0.22
 
 .include include/sources.spice
+.csparam tstop = {(first+cycles+3)*tclk}
 .include include/logic_cosim.spice
 .include ../spice/adc_core.spice
 
 * ramp input, 50 ohm a side
-Vinp    inps  0  pwl(0 {1.65+vstart/2} {first*tclk} {1.65+vstart/2} {(first+cycles)*tclk} {1.65+vstop/2})
-Vinn    inns  0  pwl(0 {1.65-vstart/2} {first*tclk} {1.65-vstart/2} {(first+cycles)*tclk} {1.65-vstop/2})
+.param t0 = {first*tclk}
+Vinp    inps  incm  pwl(0 {vstart/2} {t0} {vstart/2} {t0+cycles*tclk} {vstop/2})
+Vinn    inns  incm  pwl(0 {-vstart/2} {t0} {-vstart/2} {t0+cycles*tclk} {-vstop/2})
 Rinp    inps  vinp  50
 Rinn    inns  vinn  50
 
@@ -25,7 +27,7 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 .control
 set num_threads=1
 save code3 code2 code1 code0 ckl dvdd fclk_value
-tran 5p 90n
+tran 5p $&tstop
 write ramp.raw code3 code2 code1 code0 ckl dvdd fclk_value
 .endc
 .end

@@ -9,12 +9,13 @@ sine: near-700 MHz full-scale sine through the converter and its logic
 .param amp    = 0.2
 
 .include include/sources.spice
+.csparam tstop = {135*tclk}
 .include include/logic_cosim.spice
 .include ../spice/adc_core.spice
 
 * sine input, 50 ohm a side
-Vinp    inps  0  sin(1.65 {amp/2} {fin})
-Vinn    inns  0  sin(1.65 {-amp/2} {fin})
+Vinp    inps  incm  sin(0 {amp/2} {fin})
+Vinn    inns  incm  sin(0 {-amp/2} {fin})
 Rinp    inps  vinp  50
 Rinn    inns  vinn  50
 
@@ -24,7 +25,7 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 .control
 set num_threads=1
 save code3 code2 code1 code0 ckl dvdd fclk_value
-tran 5p 90n
+tran 5p $&tstop
 write sine.raw code3 code2 code1 code0 ckl dvdd fclk_value
 .endc
 .end

@@ -9,11 +9,13 @@ stress: highest HBT voltages of the whole converter at the top supply
 .param amp    = 0.22
 
 .include include/sources.spice
+.csparam tstop = {16*tclk}
 .include ../spice/adc_core.spice
 .include ../build/stress/save.spice
+.save v(fclk_value)
 
-Vinp    inps  0  sin(1.65 {amp/2} {fin})
-Vinn    inns  0  sin(1.65 {-amp/2} {fin})
+Vinp    inps  incm  sin(0 {amp/2} {fin})
+Vinn    inns  incm  sin(0 {-amp/2} {fin})
 Rinp    inps  vinp  50
 Rinn    inns  vinn  50
 
@@ -22,7 +24,7 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
-tran 5p 11n
+tran 5p $&tstop
 write stress.raw
 .endc
 .end

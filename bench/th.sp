@@ -11,10 +11,11 @@ th: held output of the track-and-hold in the converter near 700 MHz
 .param amp    = 0.2
 
 .include include/sources.spice
+.csparam tstop = {73*tclk}
 .include ../spice/adc_core.spice
 
-Vinp    inps  0  sin(1.65 {amp/2} {fin})
-Vinn    inns  0  sin(1.65 {-amp/2} {fin})
+Vinp    inps  incm  sin(0 {amp/2} {fin})
+Vinn    inns  incm  sin(0 {-amp/2} {fin})
 Rinp    inps  vinp  50
 Rinn    inns  vinn  50
 
@@ -30,7 +31,7 @@ save xadc.xarray.topp xadc.xarray.topn fclk_value
 + xadc.xarray.tn1 xadc.xarray.tn2 xadc.xarray.tn3 xadc.xarray.tn4 xadc.xarray.tn5
 + xadc.xarray.tn6 xadc.xarray.tn7 xadc.xarray.tn8 xadc.xarray.tn9 xadc.xarray.tn10
 + xadc.xarray.tn11 xadc.xarray.tn12 xadc.xarray.tn13 xadc.xarray.tn14 xadc.xarray.tn15
-tran 5p 49n
+tran 5p $&tstop
 write th.raw all
 .endc
 .end

@@ -10,11 +10,14 @@ thresholds: comparator thresholds of the front end from a clocked ramp
 .param vstop  = 0.2
 
 .include include/sources.spice
+.csparam tstop = {(first+cycles+2)*tclk}
+.csparam tsettle = {first*tclk}
 .include ../spice/adc_core.spice
 
 * ramp input, 50 ohm a side
-Vinp    inps  0  pwl(0 {1.65+vstart/2} {first*tclk} {1.65+vstart/2} {(first+cycles)*tclk} {1.65+vstop/2})
-Vinn    inns  0  pwl(0 {1.65-vstart/2} {first*tclk} {1.65-vstart/2} {(first+cycles)*tclk} {1.65-vstop/2})
+.param t0 = {first*tclk}
+Vinp    inps  incm  pwl(0 {vstart/2} {t0} {vstart/2} {t0+cycles*tclk} {vstop/2})
+Vinn    inns  incm  pwl(0 {-vstart/2} {t0} {-vstart/2} {t0+cycles*tclk} {-vstop/2})
 Rinp    inps  vinp  50
 Rinn    inns  vinn  50
 
@@ -33,11 +36,11 @@ save vinp vinn xadc.xarray.ckcp8 xadc.xarray.ckcn8 xadc.vbn ckl dvdd fclk_value
 + xadc.xarray.xs11.xms.mp xadc.xarray.xs11.xms.mn xadc.xarray.xs12.xms.mp xadc.xarray.xs12.xms.mn
 + xadc.xarray.xs13.xms.mp xadc.xarray.xs13.xms.mn xadc.xarray.xs14.xms.mp xadc.xarray.xs14.xms.mn
 + xadc.xarray.xs15.xms.mp xadc.xarray.xs15.xms.mn
-tran 5p 68n
+tran 5p $&tstop
 write thresholds.raw all
 
-* vbn ripple after the first cycles
-meas tran vbn_ripple pp v(xadc.vbn) from=5n to=68n
+* vbn ripple once the clock runs
+meas tran vbn_ripple pp v(xadc.vbn) from=$&tsettle to=$&tstop
 let ripple_mv = vbn_ripple * 1e3
 echo "vbn_ripple_mv = $&ripple_mv"
 .endc

@@ -5,6 +5,112 @@
 Design notes
 ============
 
-Each entry records a failure met while designing, its cause and its fix.
-Figures name the run that gave them.
+Each note records a failure met while designing, its cause and its fix. The
+runs named are ``signoff sim`` runs of the schematic unless a note says
+otherwise. Block-bench figures were taken with stand-ins for the neighbouring
+blocks, which the converter benches have since replaced.
 
+1 Track-and-hold and ladder
+---------------------------
+
+1.1 Static third harmonic of -41 dBc
+   The first T/H measured -41 dBc at 700 MHz and the same at 70 MHz, so the
+   fault was static. Both pairs were modulated by about 60 % of their bias,
+   because the small load drops that the level chain needs left them little
+   standing current. Bleed resistors from vcc now carry part of each pair's
+   current past the loads, and the block bench gave -48 dBc at tt.
+
+1.2 T/H gain of 0.82
+   The hand calculation had left out the emitter resistance and the cascode
+   losses. The degeneration was re-sized for a gain near 1.
+
+1.3 Ladder settling spread of 1.6 mV rms
+   At 50 ohm a segment and 0.25 mA a string, the far taps settled with a
+   210 ps time constant and the spread between slices was 1.6 mV rms at tt,
+   over the 1 mV budget. The segments are now 25 ohm at 0.5 mA a string,
+   which keeps 12.5 mV a segment, and the follower tails were cut from 15 to
+   10 units so the pull-down on each top is unchanged. The converter's th
+   bench gives 0.86 mV rms at tt.
+
+1.4 Output level 50 mV under the plan
+   Two attempts to reach the plan's 0.12 V output-pair drop failed. With
+   resistor bleeds the third harmonic rose to -40 dBc, because the bleed takes
+   signal current when the cascode runs at low current. With a PMOS bleed the
+   level was right, but at full scale plus 10 % the cascode cut off and the
+   output transistor reached 1.38 V collector to emitter at 2.5 V, which would
+   pass 1.5 V at 2.625 V. The 0.17 V drop was kept, so the ladder top sits
+   45 to 65 mV under the plan's table. The lowest tail VDS stays above 0.25 V.
+
+2 Comparator slice
+------------------
+
+2.1 Converter delay of 520 to 650 ps
+   The first four CML-to-CMOS converters were too slow. A thick PMOS pair
+   steers poorly with 330 mV, the followers were too weak for its gate
+   capacitance, and a pair with its sources at vcc and no tail kept the off
+   side conducting because VBE is close to the PMOS threshold. The converter
+   now crosses from the 2.5 V side only through a resistor, with an edge
+   capacitor across it and cross-coupled thin-oxide loads. The delay is
+   313 ps at tt in the overdrive bench.
+
+2.2 Offset sigma of 2.9 mV
+   With one master gain-pair instance a side and 790 ohm preamp loads, 23
+   seeds gave 2.9 mV. The master gain pair now has two instances a side and
+   the preamp loads are 1 kohm, which gave 2.11 mV over 30 seeds at tt.
+
+2.3 Operating point lost in 5 to 10 of 30 mismatch samples
+   NaN appeared at vbn in the first iterations. Node sets on vbn and on the
+   latch outputs made all 30 seeds converge.
+
+3 Bias and clock buffer
+-----------------------
+
+3.1 Amplifier output out of range
+   Driving a PMOS gate directly, the amplifier output had to sit above its
+   own input pair's tail at fast_hot. It now drives an NMOS into a PMOS
+   mirror, so its output sits near 0.9 V.
+
+3.2 Slow start-up
+   With 2 pF of compensation the amplifier slewed its output slowly and the
+   first start-up run had 0.79 % error after 600 ns. The compensation is now
+   1.2 pF.
+
+3.3 Operating point of bias and clock buffer together
+   From all-zero guesses the PMOS copies start fully on, every tail runs at
+   many times its current and the HBT self-heating model returns NaN. A node
+   set on the mirror gate and a 1 kohm feed to the cascode base line, which
+   had been tied to the rail, cured it.
+
+3.4 Logic clock stuck low at slow_cold
+   The first converter did not toggle at slow_cold. The converter of note 2.1
+   toggles at every corner.
+
+4 Converter
+-----------
+
+4.1 Decisions read a cycle late
+   The first thresholds run read each decision at 0.75 of a period after its
+   latching edge. The slice takes about 0.8 of a period at tt from the edge to
+   its CMOS output, so the reading paired each decision with the previous
+   cycle and the interpolation failed. Decisions and output codes are now
+   read at the logic clock edge that captures them, which follows the
+   converters' own delay at every corner.
+
+4.2 Master output read too early
+   Read 5 ps after the latching edge, the master output of one comparator
+   was +0.5 mV in a cycle that decided 0. In the first picoseconds the gain
+   pair is still partly on and the latch pair's offset has not acted. The
+   threshold method now reads the master 15 ps after the edge, early in
+   regeneration, where every cycle's sign agrees with its decision. The same
+   run gave a DNL of 0.025 to 0.036 LSB for readings from 10 to 25 ps.
+
+4.3 Operating point of the whole converter with the logic as gates
+   The power bench and the start-up bench lost the operating point (NaN from
+   HBT self-heating, then a failed transient operating point in the clock
+   buffer's input pair). The default limit of 100 Newton iterations cut gmin
+   stepping short. With 500 iterations the operating point converges.
+
+4.4 Start-up from partly powered bench sources
+   With only the rails ramped, the clock and input sources forward-biased the
+   HBTs at zero supply and the first time point diverged. Every bench source
+   now ramps with the rails.

@@ -4,37 +4,58 @@
 
 .subckt cml2cmos inp inn vbn vcc dvdd gnd out
 
-* voltage to current
-* Each follower drives 30 kohm of rppd into a thin-oxide diode, so a resistor
-* is the only crossing from the 2.5 V side. About 30 uA a side at tt, and the
-* 330 mV swing moves 11 uA between the sides. The 19 fF across each resistor
-* passes the edge as a 100 uA kick. vbn is not used by this version.
+* Every stage drives the next one way, with no cross-coupled pair or other
+* positive feedback, so no mismatch draw can make a latch. Only the static
+* threshold moves. At tt the 330 mV input swing steers 8.5 uA between the
+* sides against a 1.6 uA sigma of threshold current (section sums below),
+* which is 5.4 sigma. vbn is not used by this version.
+
+* followers
+* 30 uA a side; the collector at vcc keeps VCE near 0.8 V
 XQ1   vcc   inp   ep    gnd  npn13G2 Nx=1
 XQ2   vcc   inn   en    gnd  npn13G2 Nx=1
-XR1   ep    dp    gnd   rppd w=0.5u l=58u b=0
-XR2   en    dn    gnd   rppd w=0.5u l=58u b=0
-XC1   ep    dp    cap_cmim w=3.6u l=3.6u
-XC2   en    dn    cap_cmim w=3.6u l=3.6u
 
-* thin-oxide loads
-* Diodes clamp dp and dn below 0.8 V. The cross-coupled pair of the same width
-* cancels the diode conductance, so the 11 uA difference swings dp and dn by
-* 0.2 V; it sits at the edge of a latch, so a mismatch draw can leave a few
-* mV of hysteresis, which a CML swing overrides.
-XM1   dp    dp    gnd   gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2   dn    dn    gnd   gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3   dp    dn    gnd   gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4   dn    dp    gnd   gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* voltage to current
+* 34 kohm is the only crossing from the 2.5 V side. ep near 1.74 V and dp
+* near 0.68 V give 31 uA on the high side, 22.5 uA on the low side.
+XR1   ep    dp    gnd   rppd w=0.5u l=66u b=0
+XR2   en    dn    gnd   rppd w=0.5u l=66u b=0
 
-* dvdd comparator
-* dp pulls x up through the PMOS mirror, dn pulls it down, both 1:2; the
-* threshold sits about 25 mV off zero, so the input needs a full CML swing
-XM5   pm    dp    gnd   gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM6   pm    pm    dvdd  dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7   x     pm    dvdd  dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM8   x     dn    gnd   gnd  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* edge kick
+* 26 fF x 330 mV in 60 ps is 140 uA, which moves dp by its whole static
+* step before the diode and mirror gates could charge from 8.5 uA
+XC1   ep    dp    cap_cmim w=4.2u l=4.2u
+XC2   en    dn    cap_cmim w=4.2u l=4.2u
+
+* degenerated diodes
+* W/L = 2 at 27 uA gives gm near 160 uS, and 2.6 kohm of rppd takes it to
+* 113 uS, 4.2 /V of current. Vth sigma 5.5 mV (W*L 0.5 um^2) is then 2.3 %
+* of the current a device. The 70 mV source drop keeps dn at 0.64 V, so the
+* low side still carries 12 uA at 2.375 V and -20 C.
+XM1   dp    dp    s1    gnd  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2   dn    dn    s2    gnd  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR1s  s1    gnd   gnd   rppd w=0.5u l=5u b=0
+XR2s  s2    gnd   gnd   rppd w=0.5u l=5u b=0
+
+* current comparator
+* dp is copied 1:1 and turned up through the PMOS mirror 1:2, dn is copied
+* 1:2 straight down, so x sees 2 x 8.5 uA of difference. The NMOS copies
+* match the diodes and their degeneration, 2.3 % each (M8 as two units,
+* 1.6 %). The PMOS at W*L 0.24 um^2 has 4.5 mV of Vth sigma, 3.2 % at
+* gm/I near 7, and short L keeps the pm pole near 60 ps. Sum of M1, M2, M5,
+* M6, M7 and M8 is 5.8 % of 27 uA, 1.6 uA, against 8.5 uA of signal.
+XM5   pm    dp    s5    gnd  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR5s  s5    gnd   gnd   rppd w=0.5u l=5u b=0
+XM6   pm    pm    dvdd  dvdd sg13_lv_pmos w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM7a  x     pm    dvdd  dvdd sg13_lv_pmos w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM7b  x     pm    dvdd  dvdd sg13_lv_pmos w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM8a  x     dn    s8a   gnd  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM8b  x     dn    s8b   gnd  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR8as s8a   gnd   gnd   rppd w=0.5u l=5u b=0
+XR8bs s8b   gnd   gnd   rppd w=0.5u l=5u b=0
 
 * output inverters
+* x stops near 0.1 V and 1.1 V, so the first inverter restores the rails;
 * the second drives about 25 fF of gate inputs and wiring
 XM9   y     x     gnd   gnd  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM10  y     x     dvdd  dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

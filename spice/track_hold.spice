@@ -23,14 +23,21 @@ XMt1  emp   vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=8 as=3.4p ad=1.9p ps=
 XMt2  emn   vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=8 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * cascodes
-* Bases on vcc put the input collectors at vcc - VBE. At 2.625 V and -20 C
+* Bases near vcc put the input collectors at vcc - VBE. At 2.625 V and -20 C
 * the input pair alone would see 1.6 V collector to emitter. At slow_cold a
 * full-scale input leaves the input pair VBC near +0.27 V, the least any
 * cascode allows with a 1.65 V input common mode. In hold the load drop
 * takes the cascode VBC to +0.44 V, where the model's BC current stays
 * in the nA range.
-XQ3   loadp vcc   casp  gnd  npn13G2 Nx=1
-XQ4   loadn vcc   casn  gnd  npn13G2 Nx=1
+XQ3   loadp vcb   casp  gnd  npn13G2 Nx=1
+XQ4   loadn vcb   casn  gnd  npn13G2 Nx=1
+
+* cascode base line
+* Fed from vcc through 1 kohm and held to vcc by MIM. Tied straight to the
+* rail, the cascode junctions start the operating point at the full supply
+* and the HBT self-heating model returns NaN. Base current drops about 2 mV.
+XRcb  vcc   vcb   gnd  rppd w=1u l=3.6u b=0
+XCcb  vcc   vcb   cap_cmim w=12u l=12u
 
 * bleed resistors
 * 5.4 kohm over one VBE feeds 0.15 mA of the pair current from vcc, so the

@@ -10,19 +10,10 @@ import pytest
 import devices
 import gates_to_spice
 import stress
+from rawfile import write_raw
 from records import RecordError
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-
-
-def write_raw(path, names, columns):
-    points = len(columns[0])
-    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    data = numpy.column_stack(columns).astype("<f8").tobytes()
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(header) + "\nBinary:\n").encode() + data)
 
 
 # devices
@@ -75,17 +66,34 @@ def test_stress_cli(tmp_path, monkeypatch, capsys):
     nodes.mkdir()
     (nodes / "hbt_nodes.txt").write_text("instance collector base emitter\nq1 c b e\n")
     (nodes / "tail_nodes.txt").write_text("instance drain gate source\nm1 e vbn 0\n")
-    write_raw(tmp_path / "stress.raw", ["time", "v(c)", "v(b)", "v(e)"],
-              [numpy.array([0, 1e-9]), numpy.array([2.5, 2.4]),
-               numpy.array([1.9, 1.9]), numpy.array([1.1, 0.8])])
+    write_raw(tmp_path / "stress.raw", {
+        "time": numpy.array([0, 1e-9]), "v(c)": numpy.array([2.5, 2.4]),
+        "v(b)": numpy.array([1.9, 1.9]), "v(e)": numpy.array([1.1, 0.8])})
     assert stress.main(["stress.raw", "--nodes", str(nodes)]) == 0
     out = capsys.readouterr().out.split("\n")
     assert out[:3] == ["vce_max_v = 1.6", "vbc_max_v = -0.5", "tail_vds_min_v = 0.8"]
 
 
+def test_stress_leaves_out_power_up(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    nodes = tmp_path / "nodes"
+    nodes.mkdir()
+    (nodes / "hbt_nodes.txt").write_text("instance collector base emitter\nq1 c b e\n")
+    (nodes / "tail_nodes.txt").write_text("instance drain gate source\nm1 e vbn 0\n")
+    period = 1 / 1.5e9
+    time = numpy.array([0, 100 * period, 151 * period, 160 * period])
+    write_raw(tmp_path / "stress.raw", {
+        "time": time, "v(fclk_value)": numpy.full(4, 1.5e9), "v(c)": numpy.array([2.5, 2.5, 2.4, 2.3]),
+        "v(b)": numpy.full(4, 1.9), "v(e)": numpy.array([0.0, -0.2, 1.1, 1.0])})
+    assert stress.main(["stress.raw", "--nodes", str(nodes), "--after", "150"]) == 0
+    assert capsys.readouterr().out.split("\n")[:3] == [
+        "vce_max_v = 1.3", "vbc_max_v = -0.4", "tail_vds_min_v = 1"]
+    assert stress.main(["stress.raw", "--nodes", str(nodes), "--after", "200"]) == 1
+
+
 def test_stress_rejects_truncated_and_unsaved(tmp_path):
     path = tmp_path / "cut.raw"
-    write_raw(path, ["time", "v(c)"], [numpy.array([0, 1e-9]), numpy.array([2.5, 2.4])])
+    write_raw(path, {"time": numpy.array([0, 1e-9]), "v(c)": numpy.array([2.5, 2.4])})
     path.write_bytes(path.read_bytes()[:-8])
     with pytest.raises(RecordError, match="expected 4"):
         stress.read_raw(str(path))

@@ -2,7 +2,8 @@
 * logic_cosim.spice  converter logic in Icarus through d_cosim
 * ============================================================================
 * Every bridge carries an explicit 1 ps delay, because the XSPICE default of
-* 1 ns is most of a clock period. Reset is released after two clock periods.
+* 1 ns is most of a clock period. Reset is released two clock periods after
+* the clock starts.
 
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/adc_logic"]
 .model to_bit  adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p)

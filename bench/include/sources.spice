@@ -20,6 +20,9 @@ Vckn    ckns   0  pulse({ckcm+ckamp} {ckcm-ckamp} {tclk/2} {tedge} {tedge} {tclk
 Rckp    ckps   ckp  50
 Rckn    ckns   ckn  50
 
+* input common mode, for the deck's signal sources
+Vincm   incm   0  1.65
+
 * reference, 1 kohm source
 Vref    vrefs  0  0.5
 Rref    vrefs  vref  1k

@@ -12,7 +12,18 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from records import RecordError, figure, run_folder  # noqa: E402
-from waves import read_raw, vector as voltage  # noqa: E402
+from waves import clock_period, read_raw, vector as voltage  # noqa: E402
+
+
+def after(vectors, periods):
+    """Only the time points from the given number of clock periods on."""
+    if periods <= 0:
+        return vectors
+    start = periods * clock_period(vectors)
+    keep = vectors["time"] >= start
+    if not numpy.any(keep):
+        raise RecordError(f"the run ends before {start:.4g} s")
+    return {name: values[keep] for name, values in vectors.items()}
 
 
 def read_nodes(path, width=4):
@@ -51,9 +62,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", help="raw file in the run folder")
     parser.add_argument("--nodes", default="build/stress", help="folder of devices.py's lists")
+    parser.add_argument("--after", type=float, default=0.0,
+                        help="clock periods to leave out at the start (power-up)")
     args = parser.parse_args(argv)
     try:
-        vectors = read_raw(os.path.join(run_folder(), args.raw))
+        vectors = after(read_raw(os.path.join(run_folder(), args.raw)), args.after)
         hbts = read_nodes(os.path.join(args.nodes, "hbt_nodes.txt"))
         tails = read_nodes(os.path.join(args.nodes, "tail_nodes.txt"))
         vce, vce_at, vbc, vbc_at = worst_hbt(vectors, hbts)
