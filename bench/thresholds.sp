@@ -6,8 +6,8 @@ thresholds: comparator thresholds of the front end from a clocked ramp
 .param fclk   = 1.5e9
 .param first  = 4
 .param cycles = 96
-.param vstart = -0.2
-.param vstop  = 0.2
+.param vstart = -0.24
+.param vstop  = 0.24
 
 .include include/sources.spice
 .csparam tstop = {(first+cycles+2)*tclk}

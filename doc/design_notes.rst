@@ -62,6 +62,20 @@ blocks, which the converter benches have since replaced.
    NaN appeared at vbn in the first iterations. Node sets on vbn and on the
    latch outputs made all 30 seeds converge.
 
+2.4 Converter latched under mismatch
+   The first converters loaded their voltage-to-current stage with diodes and
+   a cross-coupled pair of the same width, which cancels the diode
+   conductance and sits at the edge of a latch. In one mismatch sample of the
+   offset bench the logic clock converter latched, its inner node reached
+   only 0.87 V and the logic clock stayed low. The same converter in the
+   converter-alone bench failed 6 of 30 seeds at tt. A cross-coupled pair at
+   half width still failed 5 of 30. The converter now has no positive
+   feedback at all: degenerated thin-oxide diodes feed a current comparator
+   on dvdd, 4.8 sigma of threshold margin by hand calculation, and 30 of 30
+   seeds pass at tt. One of 10 seeds at slow_cold still stops the logic clock
+   after two cycles, and at 2 GHz and slow_cold the logic clock converter
+   cannot follow a 250 ps half period. Both are open items.
+
 3 Bias and clock buffer
 -----------------------
 
@@ -104,13 +118,34 @@ blocks, which the converter benches have since replaced.
    regeneration, where every cycle's sign agrees with its decision. The same
    run gave a DNL of 0.025 to 0.036 LSB for readings from 10 to 25 ps.
 
-4.3 Operating point of the whole converter with the logic as gates
-   The power bench and the start-up bench lost the operating point (NaN from
-   HBT self-heating, then a failed transient operating point in the clock
-   buffer's input pair). The default limit of 100 Newton iterations cut gmin
-   stepping short. With 500 iterations the operating point converges.
+4.3 Operating point of the whole converter
+   The power, start-up and stress benches lost the operating point. The first
+   direct Newton iteration drives the HBT self-heating model to NaN ("the
+   temperature limiting function received NaN"), the clock buffer's input
+   pair and the T/H input pair being the first to see the bench levels on
+   unbiased nodes, and gmin and source stepping then fail from the poisoned
+   state. Node sets on the thermal nodes and on the clock buffer did not
+   help. Skipping the direct iteration (noopiter) and allowing 500 iterations
+   found the operating point of the stress bench at slow_cold, 2.625 V and
+   -20 C, which had failed before, and these options now apply to every run.
+   The stress bench still loses the operating point at 2.625 V and 85 C at
+   slow_cold and fast_hot, and the power bench with the logic as gates loses
+   it at tt. Those runs are open items or start from zero (note 4.5).
 
 4.4 Start-up from partly powered bench sources
    With only the rails ramped, the clock and input sources forward-biased the
    HBTs at zero supply and the first time point diverged. Every bench source
    now ramps with the rails.
+
+4.5 Converter dead after a 100 ns power-up
+   A power-up of 100 ns with the clock held, tried for every converter bench
+   in place of the operating point, left the clock buffer's tails off: its
+   loads sat at vcc and the clock never reached the slices. The reference
+   amplifier slews its 1.2 pF compensation capacitor with 10 uA, so the
+   reference takes about 300 ns to start and settle at tt, and the start-up
+   bench still shows 0.63 % error after 600 ns at slow_cold. The benches went
+   back to the operating point (note 4.3). Only the power bench, whose
+   operating point is lost with the logic as gates, powers up from zero, with
+   the clock held for 450 ns. Its power figure is voided unless the logic
+   clock runs and the code moves in the measured window, because the first
+   power-up run printed 4.3 mW from a dead converter.

@@ -22,11 +22,47 @@ the slave and master latch pairs, so tracking and regeneration currents are size
 
 ## 1 Results
 
-The figures below are from the schematic, with junction areas and estimated wire loads.
-Each names the bench and corner that gave it. The limits are the specification's and
-are held by `signoff run signoff/adc.toml`.
+The converter is simulated as a schematic, with junction areas and estimated wire loads.
+The limits are the specification's and are held by `signoff run signoff/adc.toml`.
 
-RESULTS_TABLE
+Each figure below is from `signoff sim signoff/adc.toml BENCH --corner CORNER`, run on
+2026-12-20 on the schematic (no layout yet), with the seeds that `signoff run` uses. The
+same decks, seeds and netlists run in CI. The following table gives the binding rows.
+
+| Row (figure)                     | Limit         | tt                | slow_cold          | fast_hot           | Bench        |
+|----------------------------------|---------------|-------------------|--------------------|--------------------|--------------|
+| ramp_codes (codes_seen)          | ≥ 16          | 16                | 16                 | not measured (1)   | ramp         |
+| ramp_monotonic (code_reversals)  | ≤ 0           | 0                 | 0                  | not measured (1)   | ramp         |
+| sine_sndr (sndr_db)              | ≥ 22 dB, tt   | 25.53 dB          | not a row          | not a row          | sine         |
+| power (total_mw)                 | ≤ 90 mW, tt   | POWER_TT          | not a row          | not a row          | power        |
+| dnl (dnl_lsb), 2 seeds           | ≤ 0.5 LSB     | DNL_TT            | 0.157 to 0.215 LSB | DNL_FH             | thresholds   |
+| overdrive (wrong_decisions)      | ≤ 0           | 0 (-20, 85 C)     | 0 (-20, 85 C)      | 0 (-20, 85 C)      | overdrive    |
+| latch_swing (latch_swing_mv)     | 250 to 350 mV | 277 to 335 mV     | 271 to 329 mV      | 283 to 342 mV      | overdrive    |
+| offset_sigma (vos_mv), 30 seeds  | ≤ 3 mV        | OFFSET_TT         | not a row          | not a row          | offset       |
+| th_hd3 (hd3_dbc)                 | ≤ -30 dBc     | -49.5 dBc         | -48.9 dBc          | not measured (1)   | th           |
+| vce_max (vce_max_v), 2.625 V     | ≤ 1.5 V       | 1.171 V           | 1.178 V at -20 C (2) | 1.167 V at -20 C (2) | stress     |
+| bias_phase_margin                | ≥ 45 deg      | 70.5 deg          | not measured (3)   | 68.1 deg           | bias_loop    |
+| bias_startup (current_error_pct) | ≤ 1 %         | 0.006 %           | 0.63 %             | 0.002 %            | startup      |
+| overdrive_2g, stretch            | ≤ 0           | 0 (-20, 85 C)     | not measured (4)   | 0 (-20, 85 C)      | overdrive    |
+
+Notes to the table:
+1. ngspice loses the operating point at fast_hot (NaN from the HBT self-heating model).
+2. At 85 C the operating point is lost at slow_cold and fast_hot.
+3. The operating point is not found within the bench's five minutes.
+4. The logic clock converter does not follow a 250 ps half period at slow_cold.
+
+The benches also print design figures that no row holds. They are given in the following
+table, from the same runs.
+
+| Figure                              | tt        | slow_cold          | fast_hot          | Bench      |
+|-------------------------------------|-----------|--------------------|-------------------|------------|
+| clock edge at the far slice (10-90 %) | 70.4 to 76.2 ps | 82.7 to 90.5 ps | 59.1 to 63.7 ps | overdrive |
+| slice decision delay                | 340 to 370 ps | 424 to 481 ps  | 266 to 285 ps     | overdrive  |
+| vbn ripple                          | 3.3 mV    | 3.3 to 4.1 mV      |                   | thresholds |
+| input-referred LSB                  | 25.0 mV   | 23.8 mV            |                   | thresholds |
+| ladder settling spread (rms)        | 0.86 mV   | 1.26 mV            |                   | th         |
+| lowest tail VDS, 2.375 V and -20 C  |           | 0.405 V            |                   | stress     |
+
 
 Rows and parts that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
