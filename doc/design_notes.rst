@@ -148,4 +148,14 @@ blocks, which the converter benches have since replaced.
    operating point is lost with the logic as gates, powers up from zero, with
    the clock held for 450 ns. Its power figure is voided unless the logic
    clock runs and the code moves in the measured window, because the first
-   power-up run printed 4.3 mW from a dead converter.
+   power-up run printed 4.3 mW from a dead converter. With a 50 ps step limit
+   the run stopped at the first clock edge (timestep too small in a
+   converter's input follower), and with 5 ps it had not finished after 25
+   minutes, so the power row is open.
+
+4.6 End thresholds outside the ramp
+   With a ±200 mV threshold ramp, comparator 1 or 15 never flipped in one
+   seed at tt and at fast_hot. The T/H gain is 0.95 at fast_hot and one
+   mismatch seed shows about 20 mV of T/H offset, which move the end
+   thresholds (±175 mV nominal) close to or past ±200 mV. The ramp now spans
+   ±240 mV in 96 cycles, 5 mV a cycle.

@@ -34,11 +34,11 @@ same decks, seeds and netlists run in CI. The following table gives the binding 
 | ramp_codes (codes_seen)          | ≥ 16          | 16                | 16                 | not measured (1)   | ramp         |
 | ramp_monotonic (code_reversals)  | ≤ 0           | 0                 | 0                  | not measured (1)   | ramp         |
 | sine_sndr (sndr_db)              | ≥ 22 dB, tt   | 25.53 dB          | not a row          | not a row          | sine         |
-| power (total_mw)                 | ≤ 90 mW, tt   | POWER_TT          | not a row          | not a row          | power        |
-| dnl (dnl_lsb), 2 seeds           | ≤ 0.5 LSB     | DNL_TT            | 0.157 to 0.215 LSB | DNL_FH             | thresholds   |
+| power (total_mw)                 | ≤ 90 mW, tt   | not measured (5)  | not a row          | not a row          | power        |
+| dnl (dnl_lsb), 2 seeds           | ≤ 0.5 LSB     | 0.29 LSB (6)      | 0.157 to 0.215 LSB | 0.24 LSB (1, 6)    | thresholds   |
 | overdrive (wrong_decisions)      | ≤ 0           | 0 (-20, 85 C)     | 0 (-20, 85 C)      | 0 (-20, 85 C)      | overdrive    |
 | latch_swing (latch_swing_mv)     | 250 to 350 mV | 277 to 335 mV     | 271 to 329 mV      | 283 to 342 mV      | overdrive    |
-| offset_sigma (vos_mv), 30 seeds  | ≤ 3 mV        | OFFSET_TT         | not a row          | not a row          | offset       |
+| offset_sigma (vos_mv), 30 seeds  | ≤ 3 mV        | 2.39 mV           | not a row          | not a row          | offset       |
 | th_hd3 (hd3_dbc)                 | ≤ -30 dBc     | -49.5 dBc         | -48.9 dBc          | not measured (1)   | th           |
 | vce_max (vce_max_v), 2.625 V     | ≤ 1.5 V       | 1.171 V           | 1.178 V at -20 C (2) | 1.167 V at -20 C (2) | stress     |
 | bias_phase_margin                | ≥ 45 deg      | 70.5 deg          | not measured (3)   | 68.1 deg           | bias_loop    |
@@ -50,6 +50,13 @@ Notes to the table:
 2. At 85 C the operating point is lost at slow_cold and fast_hot.
 3. The operating point is not found within the bench's five minutes.
 4. The logic clock converter does not follow a 250 ps half period at slow_cold.
+5. The power bench powers up from zero, because the operating point is lost with the
+   logic as gates, and its run did not finish within 30 minutes. An earlier run from
+   the operating point, before the T/H cascode base line and the present CML-to-CMOS
+   converter, gave 54.7 mW (52.5 mW on vcc, 2.2 mW on dvdd).
+6. Seed 2 only. At tt, seed 1 of the earlier ±200 mV ramp left one comparator without a
+   flip, and at fast_hot seed 1 loses the operating point. The committed deck ramps
+   ±240 mV and has not been run at tt.
 
 The benches also print design figures that no row holds. They are given in the following
 table, from the same runs.
