@@ -40,9 +40,9 @@ same decks, seeds and netlists run in CI. The following table gives the binding 
 | latch_swing (latch_swing_mv)     | 250 to 350 mV | 277 to 335 mV     | 271 to 329 mV      | 283 to 342 mV      | overdrive    |
 | offset_sigma (vos_mv), 30 seeds  | ≤ 3 mV        | 2.39 mV           | not a row          | not a row          | offset       |
 | th_hd3 (hd3_dbc)                 | ≤ -30 dBc     | -49.5 dBc         | -48.9 dBc          | not measured (1)   | th           |
-| vce_max (vce_max_v), 2.625 V     | ≤ 1.5 V       | 1.171 V           | 1.178 V at -20 C (2) | 1.167 V at -20 C (2) | stress     |
+| vce_max (vce_max_v), 2.625 V     | ≤ 1.5 V       | 1.171 V (7)       | 1.178 V at -20 C (2) | 1.167 V at -20 C (2) | stress     |
 | bias_phase_margin                | ≥ 45 deg      | 70.5 deg          | not measured (3)   | 68.1 deg           | bias_loop    |
-| bias_startup (current_error_pct) | ≤ 1 %         | 0.006 %           | 0.63 %             | 0.002 %            | startup      |
+| bias_startup (current_error_pct) | ≤ 1 %         | 0.006 % (7)       | 0.63 %             | 0.002 %            | startup      |
 | overdrive_2g, stretch            | ≤ 0           | 0 (-20, 85 C)     | not measured (4)   | 0 (-20, 85 C)      | overdrive    |
 
 Notes to the table:
@@ -57,6 +57,10 @@ Notes to the table:
 6. Seed 2 only. At tt, seed 1 of the earlier ±200 mV ramp left one comparator without a
    flip, and at fast_hot seed 1 loses the operating point. The committed deck ramps
    ±240 mV and has not been run at tt.
+7. From a run before the operating point started with gmin stepping (noopiter). In the
+   CI run of the committed configuration (2026-12-20, 2369 s) the operating point was
+   lost for stress at tt and -20 C, and the start-up bench at tt did not finish within
+   its eight minutes. Both rows are open.
 
 The benches also print design figures that no row holds. They are given in the following
 table, from the same runs.
