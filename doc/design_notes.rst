@@ -130,7 +130,10 @@ blocks, which the converter benches have since replaced.
    -20 C, which had failed before, and these options now apply to every run.
    The stress bench still loses the operating point at 2.625 V and 85 C at
    slow_cold and fast_hot, and the power bench with the logic as gates loses
-   it at tt. Those runs are open items or start from zero (note 4.5).
+   it at tt. Those runs are open items or start from zero (note 4.5). The
+   same options cost two runs that had passed: in the CI run the stress bench
+   lost the operating point at tt and -20 C, and the start-up bench at tt did
+   not finish its operating point within eight minutes.
 
 4.4 Start-up from partly powered bench sources
    With only the rails ramped, the clock and input sources forward-biased the
