@@ -1,7 +1,12 @@
 # ============================================================================
 # rawfile.py  synthetic ngspice raw files for the post-script tests
 # ============================================================================
+import math
+import os
+
 import numpy
+
+from records import RecordError
 
 FCLK = 1.5e9
 PERIOD = 1 / FCLK
@@ -45,3 +50,46 @@ def code_vectors(time, codes, latency, level=1.2, delay=0.4):
     for bit in range(4):
         vectors[f"v(code{bit})"] = level * staircase(time, (codes >> bit) & 1, latency + delay)
     return vectors
+
+
+def read_table(path, columns=None, min_rows=1):
+    """Return a dict of column name to list of floats.
+
+    Every row must have a number for every column. A missing file, a missing
+    column, a short or non-numeric row, or a non-finite number is an error.
+    """
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: file not found")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise RecordError(f"{path}: empty")
+
+    names = lines[0]
+    try:
+        [float(name) for name in names]
+    except ValueError:
+        pass
+    else:
+        raise RecordError(f"{path}: no header line of column names")
+
+    table = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise RecordError(f"{path}:{number}: '{field}' is not a number") from None
+            if not math.isfinite(value):
+                raise RecordError(f"{path}:{number}: {name} is {field}")
+            table[name].append(value)
+
+    rows = len(lines) - 1
+    if rows < min_rows:
+        raise RecordError(f"{path}: {rows} rows, at least {min_rows} needed")
+    for name in columns or []:
+        if name not in table:
+            raise RecordError(f"{path}: column '{name}' missing (have {', '.join(names)})")
+    return table

@@ -10,8 +10,9 @@ import codes
 import spectrum
 import spread
 import thresholds
-from rawfile import FCLK, PERIOD, code_vectors, logic_clock, staircase, timeline, write_raw
-from records import RecordError, read_table
+from rawfile import (FCLK, PERIOD, code_vectors, logic_clock, read_table, staircase, timeline,
+                     write_raw)
+from records import RecordError
 
 LENGTH = 128
 SIGNAL_BIN = 59
