@@ -114,9 +114,11 @@ blocks, which the converter benches have since replaced.
    Read 5 ps after the latching edge, the master output of one comparator
    was +0.5 mV in a cycle that decided 0. In the first picoseconds the gain
    pair is still partly on and the latch pair's offset has not acted. The
-   threshold method now reads the master 15 ps after the edge, early in
-   regeneration, where every cycle's sign agrees with its decision. The same
-   run gave a DNL of 0.025 to 0.036 LSB for readings from 10 to 25 ps.
+   threshold method then read the master 15 ps after the edge, and the same
+   run gave a DNL of 0.025 to 0.036 LSB for readings from 10 to 25 ps. At
+   20 ps one mismatch sample of the offset bench still read a sign against
+   its decision, so both benches now read the master 40 ps after the edge,
+   where every cycle's sign agrees with its decision.
 
 4.3 Operating point of the whole converter
    The power, start-up and stress benches lost the operating point. The first
@@ -133,7 +135,8 @@ blocks, which the converter benches have since replaced.
    it at tt. Those runs are open items or start from zero (note 4.5). The
    same options cost two runs that had passed: in the CI run the stress bench
    lost the operating point at tt and -20 C, and the start-up bench at tt did
-   not finish its operating point within eight minutes.
+   not finish its operating point within eight minutes. Notes 4.7 and 4.8
+   give the cures that followed.
 
 4.4 Start-up from partly powered bench sources
    With only the rails ramped, the clock and input sources forward-biased the
@@ -154,7 +157,8 @@ blocks, which the converter benches have since replaced.
    power-up run printed 4.3 mW from a dead converter. With a 50 ps step limit
    the run stopped at the first clock edge (timestep too small in a
    converter's input follower), and with 5 ps it had not finished after 25
-   minutes, so the power row is open.
+   minutes, so the power row was open. The power bench now starts from the
+   operating point as well (note 4.8).
 
 4.6 End thresholds outside the ramp
    With a ±200 mV threshold ramp, comparator 1 or 15 never flipped in one
@@ -162,3 +166,53 @@ blocks, which the converter benches have since replaced.
    mismatch seed shows about 20 mV of T/H offset, which move the end
    thresholds (±175 mV nominal) close to or past ±200 mV. The ramp now spans
    ±240 mV in 96 cycles, 5 mV a cycle.
+
+4.7 Operating point lost at fast_hot and at 85 C
+   The direct iteration skipped (note 4.3) still left gmin stepping to
+   meet NaN from the HBT self-heating model at fast_hot, and at 2.625 V and
+   85 C. A 1 nS shunt from every node to ground (the solver option rshunt,
+   1 Gohm) now applies to every run. It found the operating point of the
+   start-up bench at every corner and of the stress bench at tt and -20 C,
+   which had failed under noopiter alone. The shunt draws under 3 nA from
+   any node, far below every branch current of the converter. The stress
+   bench at tt, 2.625 V and 85 C still loses the operating point. With the
+   self-heating switched off (selft=0) in every HBT the operating point of
+   that run was found. Kept only in the T/H, or only in the slices, it was
+   found too. Kept only in the clock buffer, or everywhere except the clock
+   buffer, gmin and source stepping failed (those two runs were stopped in
+   the transient operating point), so no one block carries the fault. That
+   row is an open item.
+
+4.8 Power bench operating point with the logic as gates
+   With the logic's gates on dvdd the operating point of the whole
+   converter was not found, with or without the shunt, and the power-up
+   from zero of note 4.5 took over 30 minutes. The logic now has a supply
+   source of its own that sits at 0 V in the operating point and ramps to
+   dvdd over the first period, with reset held. The converter starts from
+   its operating point and the logic from all nodes at 0 V. Both dvdd
+   sources enter the power figure. The first run of this deck printed no
+   figure, because ngspice read the comparison ``>`` in a ``let`` line as an
+   output redirection. The deck uses ``gt``.
+
+4.9 Longer time steps
+   The whole-converter benches step at most 5 ps, which sets most of their
+   run time. A 20 ps limit cut the transient iterations of a 16-cycle
+   stress run by half, but stopped the th, thresholds, sine and power
+   benches at tt with "timestep too small" at the clock buffer's input
+   pair or cascode, within the first period or after up to 58 ns. A 10 ps
+   limit failed the same way, and so did gear integration, 40 iterations a
+   time point, or a tighter truncation-error tolerance. The benches keep
+   the 5 ps limit.
+
+4.10 Master reading against its decision
+   In mismatch seed 2 at tt, comparator 9 read +11.6 mV on the master 40 ps
+   after its latching edge and then decided 0, in the cycle before its
+   decision flip, so the thresholds script found no zero crossing and the
+   DNL row had no figure. The input of that cycle lay inside the latch's
+   metastable window. Other cycles read 0.15 to 0.29 V at that instant,
+   because a 5 mV ramp step already drives the master near its full swing,
+   so each threshold is resolved to its 5 mV bracket and mostly by the
+   decision flip. A reading against its decision under a tenth of the
+   other cycle's reading now counts as zero, which puts the threshold at
+   that cycle's input. A larger one is still an error. The run gave
+   0.209 LSB.

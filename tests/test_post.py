@@ -243,6 +243,28 @@ def test_threshold_rejects_flip_without_zero_crossing():
         thresholds.thresholds_of(table, 1)
 
 
+def test_threshold_metastable_cycle_before_flip():
+    # the last cycle decided 0 reads +4 mV against +200 mV after the flip
+    table = {"vin": [0.010, 0.015, 0.020], "m1": [-0.2, 0.004, 0.2], "d1": [0.0, 0.0, 1.0]}
+    assert thresholds.thresholds_of(table, 1)[0] == pytest.approx(0.015, abs=1e-12)
+
+
+def test_threshold_metastable_cycle_after_flip():
+    # the first cycle decided 1 reads -4 mV against -200 mV before the flip
+    table = {"vin": [0.010, 0.015, 0.020], "m1": [-0.2, -0.2, -0.004], "d1": [0.0, 0.0, 1.0]}
+    assert thresholds.thresholds_of(table, 1)[0] == pytest.approx(0.020, abs=1e-12)
+
+
+def test_threshold_rejects_large_reading_against_decision():
+    # +30 mV against +200 mV is beyond the metastable share, in either order
+    table = {"vin": [0.010, 0.015, 0.020], "m1": [-0.2, 0.03, 0.2], "d1": [0.0, 0.0, 1.0]}
+    with pytest.raises(RecordError, match="do not bracket zero"):
+        thresholds.thresholds_of(table, 1)
+    table = {"vin": [0.010, 0.015, 0.020], "m1": [-0.2, -0.2, -0.03], "d1": [0.0, 0.0, 1.0]}
+    with pytest.raises(RecordError, match="do not bracket zero"):
+        thresholds.thresholds_of(table, 1)
+
+
 def test_threshold_rejects_double_flip():
     table = ramp_table([0.0])
     table["d1"][5] = 1.0

@@ -37,14 +37,26 @@ def decision_flip(decisions):
     return flips[0]
 
 
+# A cycle whose input lies inside the latch's metastable window can still
+# read a small master output of the wrong sign at the sampling instant and
+# then decide the other way. Such a reading, under this share of the other
+# cycle's, counts as zero, so the threshold is that cycle's input. A larger
+# one is an error.
+METASTABLE_SHARE = 0.1
+
+
 def threshold(vin, master, decisions):
     after = decision_flip(decisions)
     before = after - 1
     low, high = master[before], master[after]
-    if not low < 0 < high:
+    if 0 <= low < METASTABLE_SHARE * high:
+        low = 0.0
+    if METASTABLE_SHARE * low < high <= 0:
+        high = 0.0
+    if not (low < 0 < high or (low == 0) != (high == 0)):
         raise RecordError(
-            f"master output {low:.4g} V and {high:.4g} V around the decision flip "
-            "do not bracket zero")
+            f"master output {master[before]:.4g} V and {master[after]:.4g} V around the "
+            "decision flip do not bracket zero")
     return vin[before] + (vin[after] - vin[before]) * (0 - low) / (high - low)
 
 

@@ -25,55 +25,44 @@ the slave and master latch pairs, so tracking and regeneration currents are size
 The converter is simulated as a schematic, with junction areas and estimated wire loads.
 The limits are the specification's and are held by `signoff run signoff/adc.toml`.
 
-Each figure below is from `signoff sim signoff/adc.toml BENCH --corner CORNER`, run on
-2026-12-20 on the schematic (no layout yet), with the seeds that `signoff run` uses. The
-same decks, seeds and netlists run in CI. The following table gives the binding rows.
+Each figure in the following table is from `signoff sim signoff/adc.toml BENCH --corner
+CORNER`, run on 2026-12-20 and 2026-12-21 on the schematic (no layout yet) with the
+committed decks, options and the seeds that `signoff run` uses.
 
-| Row (figure)                     | Limit         | tt                | slow_cold          | fast_hot           | Bench        |
-|----------------------------------|---------------|-------------------|--------------------|--------------------|--------------|
-| ramp_codes (codes_seen)          | ≥ 16          | 16                | 16                 | not measured (1)   | ramp         |
-| ramp_monotonic (code_reversals)  | ≤ 0           | 0                 | 0                  | not measured (1)   | ramp         |
-| sine_sndr (sndr_db)              | ≥ 22 dB, tt   | 25.53 dB          | not a row          | not a row          | sine         |
-| power (total_mw)                 | ≤ 90 mW, tt   | not measured (5)  | not a row          | not a row          | power        |
-| dnl (dnl_lsb), 2 seeds           | ≤ 0.5 LSB     | 0.29 LSB (6)      | 0.157 to 0.215 LSB | 0.24 LSB (1, 6)    | thresholds   |
-| overdrive (wrong_decisions)      | ≤ 0           | 0 (-20, 85 C)     | 0 (-20, 85 C)      | 0 (-20, 85 C)      | overdrive    |
-| latch_swing (latch_swing_mv)     | 250 to 350 mV | 277 to 335 mV     | 271 to 329 mV      | 283 to 342 mV      | overdrive    |
-| offset_sigma (vos_mv), 30 seeds  | ≤ 3 mV        | 2.39 mV           | not a row          | not a row          | offset       |
-| th_hd3 (hd3_dbc)                 | ≤ -30 dBc     | -49.5 dBc         | -48.9 dBc          | not measured (1)   | th           |
-| vce_max (vce_max_v), 2.625 V     | ≤ 1.5 V       | 1.171 V (7)       | 1.178 V at -20 C (2) | 1.167 V at -20 C (2) | stress     |
-| bias_phase_margin                | ≥ 45 deg      | 70.5 deg          | not measured (3)   | 68.1 deg           | bias_loop    |
-| bias_startup (current_error_pct) | ≤ 1 %         | 0.006 % (7)       | 0.63 %             | 0.002 %            | startup      |
-| overdrive_2g, stretch            | ≤ 0           | 0 (-20, 85 C)     | not measured (4)   | 0 (-20, 85 C)      | overdrive    |
+| Row (figure)                     | Limit         | tt                 | slow_cold          | fast_hot           | Bench      |
+|----------------------------------|---------------|--------------------|--------------------|--------------------|------------|
+| ramp_codes (codes_seen)          | ≥ 16          | 16                 | 16                 | 16                 | ramp       |
+| ramp_monotonic (code_reversals)  | ≤ 0           | 0                  | 0                  | 0                  | ramp       |
+| sine_sndr (sndr_db)              | ≥ 22 dB, tt   | 25.53 dB           | not a row          | not a row          | sine       |
+| power (total_mw)                 | ≤ 90 mW, tt   | 54.97 mW           | not a row          | not a row          | power      |
+| dnl (dnl_lsb), seeds 1 and 2     | ≤ 0.5 LSB     | 0.166, 0.209 LSB   | 0.173, 0.231 LSB   | not measured (1), 0.240 LSB | thresholds |
+| overdrive (wrong_decisions)      | ≤ 0           | 0 (-20, 85 C)      | 0 (-20, 85 C)      | 0 (-20, 85 C)      | overdrive  |
+| latch_swing (latch_swing_mv)     | 250 to 350 mV | 277.1 to 335.3 mV  | 271.2 to 328.7 mV  | 283.1 to 341.6 mV  | overdrive  |
+| offset_sigma (vos_mv), 30 seeds  | ≤ 3 mV        | 2.39 mV            | not a row          | not a row          | offset     |
+| th_hd3 (hd3_dbc)                 | ≤ -30 dBc     | -49.5 dBc          | -48.85 dBc         | -49.4 dBc          | th         |
+| vce_max (vce_max_v), 2.625 V     | ≤ 1.5 V       | 1.171 V at -20 C, not measured at 85 C (1) | 1.178 V at -20 C, 1.137 V at 85 C | 1.167 V at -20 C, 1.152 V at 85 C | stress |
+| bias_phase_margin                | ≥ 45 deg      | 70.5 deg           | 72.7 deg           | 68.1 deg           | bias_loop  |
+| bias_startup (current_error_pct) | ≤ 1 %         | 0.013 %            | 0.62 %             | 0.0023 %           | startup    |
+| overdrive_2g, stretch            | ≤ 0           | 0 (-20, 85 C)      | not measured (2)   | 0 (-20, 85 C)      | overdrive  |
 
 Notes to the table:
-1. ngspice loses the operating point at fast_hot (NaN from the HBT self-heating model).
-2. At 85 C the operating point is lost at slow_cold and fast_hot.
-3. The operating point is not found within the bench's five minutes.
-4. The logic clock converter does not follow a 250 ps half period at slow_cold.
-5. The power bench powers up from zero, because the operating point is lost with the
-   logic as gates, and its run did not finish within 30 minutes. An earlier run from
-   the operating point, before the T/H cascode base line and the present CML-to-CMOS
-   converter, gave 54.7 mW (52.5 mW on vcc, 2.2 mW on dvdd).
-6. Seed 2 only. At tt, seed 1 of the earlier ±200 mV ramp left one comparator without a
-   flip, and at fast_hot seed 1 loses the operating point. The committed deck ramps
-   ±240 mV and has not been run at tt.
-7. From a run before the operating point started with gmin stepping (noopiter). In the
-   CI run of the committed configuration (2026-12-20, 2369 s) the operating point was
-   lost for stress at tt and -20 C, and the start-up bench at tt did not finish within
-   its eight minutes. Both rows are open.
+1. ngspice loses the operating point of the whole converter here. Gmin stepping meets NaN
+   from the HBT self-heating model, also with the 1 Gohm shunt on every node that found
+   every other point (design note 4.7).
+2. The logic clock converter does not follow a 250 ps half period at slow_cold.
 
 The benches also print design figures that no row holds. They are given in the following
 table, from the same runs.
 
-| Figure                              | tt        | slow_cold          | fast_hot          | Bench      |
-|-------------------------------------|-----------|--------------------|-------------------|------------|
-| clock edge at the far slice (10-90 %) | 70.4 to 76.2 ps | 82.7 to 90.5 ps | 59.1 to 63.7 ps | overdrive |
-| slice decision delay                | 340 to 370 ps | 424 to 481 ps  | 266 to 285 ps     | overdrive  |
-| vbn ripple                          | 3.3 mV    | 3.3 to 4.1 mV      |                   | thresholds |
-| input-referred LSB                  | 25.0 mV   | 23.8 mV            |                   | thresholds |
-| ladder settling spread (rms)        | 0.86 mV   | 1.26 mV            |                   | th         |
-| lowest tail VDS, 2.375 V and -20 C  |           | 0.405 V            |                   | stress     |
-
+| Figure                                | tt              | slow_cold       | fast_hot        | Bench      |
+|---------------------------------------|-----------------|-----------------|-----------------|------------|
+| clock edge at the far slice (10-90 %) | 70.4 to 76.2 ps | 82.7 to 90.5 ps | 59.3 to 63.7 ps | overdrive  |
+| slice decision delay at 1.5 GS/s      | 322 to 349 ps   | 424 to 481 ps   | 266 to 281 ps   | overdrive  |
+| vbn ripple                            | 3.3 to 4.1 mV   | 3.4 to 4.2 mV   | 3.9 mV (seed 2) | thresholds |
+| input-referred LSB                    | 25.0 mV         | 23.9 mV         | 26.4 mV         | thresholds |
+| ladder settling spread (rms)          | 0.865 mV        | 1.256 mV        | 0.583 mV        | th         |
+| lowest tail VDS at 2.625 V            | 0.660 V         | 0.651 V         | 0.666 V         | stress     |
+| vcc and dvdd power, logic alone       | 52.0, 2.97, 0.70 mW |             |                 | power      |
 
 Rows and parts that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
