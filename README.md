@@ -25,9 +25,10 @@ the slave and master latch pairs, so tracking and regeneration currents are size
 The converter is simulated as a schematic, with junction areas and estimated wire loads.
 The limits are the specification's and are held by `signoff run signoff/adc.toml`.
 
-Each figure in the following table is from `signoff sim signoff/adc.toml BENCH --corner
-CORNER`, run on 2026-12-20 and 2026-12-21 on the schematic (no layout yet) with the
-committed decks, options and the seeds that `signoff run` uses.
+Each figure in the following table is from one run of `.ci/run` on a fresh clone on
+2026-12-21 (`signoff run signoff/adc.toml`, SIGNOFF OPEN, 2129 s on 8 cores), on the
+schematic with no layout yet. Single `signoff sim` runs of each bench at each corner gave
+the same figures.
 
 | Row (figure)                     | Limit         | tt                 | slow_cold          | fast_hot           | Bench      |
 |----------------------------------|---------------|--------------------|--------------------|--------------------|------------|
@@ -52,7 +53,7 @@ Notes to the table:
 2. The logic clock converter does not follow a 250 ps half period at slow_cold.
 
 The benches also print design figures that no row holds. They are given in the following
-table, from the same runs.
+table, from the `signoff sim` runs.
 
 | Figure                                | tt              | slow_cold       | fast_hot        | Bench      |
 |---------------------------------------|-----------------|-----------------|-----------------|------------|
