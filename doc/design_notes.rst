@@ -199,17 +199,19 @@ blocks, which the converter benches have since replaced.
    run time. A 20 ps limit cut the transient iterations of a 16-cycle
    stress run by half, but stopped the th, thresholds, sine and power
    benches at tt with "timestep too small" at the clock buffer's input
-   pair or cascode, within the first period or after up to 58 ns. A 10 ps
-   limit failed the same way, and so did gear integration, 40 iterations a
-   time point, or a tighter truncation-error tolerance. The benches keep
-   the 5 ps limit.
+   pair or cascode, within the first period or after up to 58 ns. In the
+   th bench a 10 ps limit failed the same way, with and without gear
+   integration, and so did the 20 ps limit with gear integration, 40
+   iterations a time point, or a tighter truncation-error tolerance. The
+   benches keep the 5 ps limit.
 
 4.10 Master reading against its decision
    In mismatch seed 2 at tt, comparator 9 read +11.6 mV on the master 40 ps
    after its latching edge and then decided 0, in the cycle before its
    decision flip, so the thresholds script found no zero crossing and the
    DNL row had no figure. The input of that cycle lay inside the latch's
-   metastable window. Other cycles read 0.15 to 0.29 V at that instant,
+   metastable window. The other cycles beside each flip read 0.05 to
+   0.29 V at that instant,
    because a 5 mV ramp step already drives the master near its full swing,
    so each threshold is resolved to its 5 mV bracket and mostly by the
    decision flip. A reading against its decision under a tenth of the

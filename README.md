@@ -48,8 +48,8 @@ the same figures.
 
 Notes to the table:
 1. ngspice loses the operating point of the whole converter here. Gmin stepping meets NaN
-   from the HBT self-heating model, also with the 1 Gohm shunt on every node that found
-   every other point (design note 4.7).
+   from the HBT self-heating model, also with the 1 Gohm shunt on every node (design
+   note 4.7).
 2. The logic clock converter does not follow a 250 ps half period at slow_cold.
 
 The benches also print design figures that no row holds. They are given in the following
