@@ -8,7 +8,7 @@
 .subckt ms_latch ip in ckcp ckcn sp sn vbn vcc gnd
 
 * master loads
-* 1.1 kohm: 275 mV tracking with the gain tail, 330 mV latched
+* 1.1 kohm: 275 mV tracking with the gain tail, 310 mV latched
 XR1   vcc   mn    gnd  rppd w=1u l=4u b=0
 XR2   vcc   mp    gnd  rppd w=1u l=4u b=0
 
@@ -21,7 +21,7 @@ XQ2a  mp    in    egm   gnd  npn13G2 Nx=1
 XQ2b  mp    in    egm   gnd  npn13G2 Nx=1
 
 * master latch pair
-* 0.3 mA, gm 5.8 mS at balance against about 40 fF a side, tau near 7 ps
+* 0.28 mA, gm 5.4 mS at balance against about 40 fF a side, tau near 7.5 ps
 XQ3   mn    mp    elm   gnd  npn13G2 Nx=1
 XQ4   mp    mn    elm   gnd  npn13G2 Nx=1
 
@@ -48,10 +48,12 @@ XQ11  elm   ckcp  el    gnd  npn13G2 Nx=1
 XQ12  els   ckcn  el    gnd  npn13G2 Nx=1
 
 * tails
-* gain 5 units (0.25 mA), latch 6 units (0.3 mA); drains at clock high - VBE,
-* 0.52 V lowest at slow_cold
-XM1   eg    vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XM2   el    vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=6 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* gain 5 units (0.25 mA), latch 6 units at 0.94 width (0.28 mA); drains at
+* clock high - VBE, 0.52 V lowest at slow_cold
+* The latch tail is trimmed 6 % under six units to centre the latch swing
+* (271 to 342 mV over the corners at six units) in its 250 to 350 mV window.
+XM1   eg    vbn   gnd  gnd  sg13_hv_nmos w=10u  l=1u ng=2 m=5 as=3.4p   ad=1.9p   ps=21.36u pd=10.76u
+XM2   el    vbn   gnd  gnd  sg13_hv_nmos w=9.4u l=1u ng=2 m=6 as=3.196p ad=1.786p ps=20.16u pd=10.16u
 
 * wire loads
 XCw1  mp    gnd   cparasitic c=15f
