@@ -43,8 +43,8 @@ XQ5   egm   ckcn  eg    gnd  npn13G2 Nx=1
 XQ6   egs   ckcp  eg    gnd  npn13G2 Nx=1
 XQ7   elm   ckcp  el    gnd  npn13G2 Nx=1
 XQ8   els   ckcn  el    gnd  npn13G2 Nx=1
-XM1   eg    vbn   gnd   gnd  sg13_hv_nmos w=10u l=1u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XM2   el    vbn   gnd   gnd  sg13_hv_nmos w=10u l=1u ng=2 m=6 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XM1   eg    vbn   gnd   gnd  sg13_hv_nmos w=10u  l=1u ng=2 m=5 as=3.4p   ad=1.9p   ps=21.36u pd=10.76u
+XM2   el    vbn   gnd   gnd  sg13_hv_nmos w=9.4u l=1u ng=2 m=6 as=3.196p ad=1.786p ps=20.16u pd=10.16u
 .ends clock_load
 
 Xclk1    ckcp1  ckcn1  vbn  vcc  0  clock_load
