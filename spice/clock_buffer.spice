@@ -66,12 +66,12 @@ XQ9   lp    vcas  c7    gnd  npn13G2 Nx=1
 XQ10  ln    vcas  c8    gnd  npn13G2 Nx=1
 
 * slave latch levels
-* same rppd as the latch loads, 1.1 kohm x 0.3 mA = 330 mV under vcc
+* same rppd and tail as the latch, 1.1 kohm x 0.28 mA = 310 mV under vcc
 XR3   vcc   lp    gnd  rppd w=1u l=4u b=0
 XR4   vcc   ln    gnd  rppd w=1u l=4u b=0
 
-* tail, 6 units
-XMt4  e3    vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=6 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* tail, the latch tail's size
+XMt4  e3    vbn   gnd  gnd  sg13_hv_nmos w=9.4u l=1u ng=2 m=6 as=3.196p ad=1.786p ps=20.16u pd=10.16u
 
 * converter
 * the slices' own data converter; lp is high while ckc is low, so ckl rises
