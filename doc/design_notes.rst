@@ -218,3 +218,17 @@ blocks, which the converter benches have since replaced.
    other cycle's reading now counts as zero, which puts the threshold at
    that cycle's input. A larger one is still an error. The run gave
    0.209 LSB.
+
+5 Corners, mismatch and layout
+------------------------------
+
+5.1 Latch swing near its maximum at fast_hot
+   With six tail units the latched levels reached 341.6 mV at fast_hot
+   against the 350 mV maximum, while the tracking levels from the five-unit
+   gain tail sat at 271 mV at slow_cold. The latch tail is now six units at
+   0.94 of the unit width (0.28 mA), which centres the two phases in the
+   window. The replica pair of the logic clock converter takes the same
+   tail, so its levels still match the slave's. The overdrive bench at
+   fast_hot gave 283.1 to 321.9 mV at -20 and 85 C and at tt 277.1 to
+   316.0 mV, with no wrong decision at 1.5 and 2 GHz (``signoff sim
+   signoff/adc.toml overdrive``, 2026-12-21).
