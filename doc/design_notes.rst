@@ -218,3 +218,39 @@ blocks, which the converter benches have since replaced.
    other cycle's reading now counts as zero, which puts the threshold at
    that cycle's input. A larger one is still an error. The run gave
    0.209 LSB.
+
+4.11 Converter delay of 381 to 461 ps at slow_cold
+   The converter of note 2.4 turned the input swing into a difference of a
+   few microamps and compared it in thin-oxide diodes and a current mirror,
+   whose gates charge slowly from such small currents. Over 30 seeds its
+   delay was 381 to 461 ps at slow_cold, and one of 10 seeds stopped the
+   logic clock there. The converter now shifts each input down two VBE, one
+   emitter follower and one HBT diode bypassed by 20 fF, onto a one-unit
+   sink, and drives a thick-oxide PMOS pair whose 103 uA tail goes into
+   11.7 kohm rppd loads to ground. One drain drives two thin-oxide inverters
+   on dvdd. At slow_cold the 0.29 V of gate difference steers 79 % of the
+   tail, so the drain swings from 0.27 to 0.95 V around a first-inverter
+   threshold of 0.59 V. Steering 97 % would take a 32 um pair, whose gate
+   the followers cannot move in time. The converter draws 202 uA from vcc
+   in the operating point of the converter bench at slow_cold.
+
+   The following table gives the converter bench over 30 mismatch seeds,
+   from ``signoff sim signoff/adc.toml converter --corner CORNER --samples 30``.
+
+   =========  ===========  ==============
+   Corner     Stuck edges  Delay (ps)
+   =========  ===========  ==============
+   tt         0            286 to 334
+   slow_cold  0            351 to 412
+   fast_hot   0            272 to 331
+   =========  ===========  ==============
+
+   The delay still misses the 250 ps row, which stays open. At fast_hot it
+   is longer than the old converter's 237 to 271 ps.
+
+   In the overdrive bench (``signoff sim signoff/adc.toml overdrive``, once
+   at slow_cold and once at fast_hot, without mismatch) every decision at
+   1.5 GHz was right at both temperatures. The decision delay was 485 ps at
+   -20 C and 562 ps at 85 C at slow_cold, and 299 and 387 ps at fast_hot.
+   At 2 GHz and slow_cold the stretch row failed, with 12 wrong decisions at
+   -20 C and no capture edge found at 85 C.
