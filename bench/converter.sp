@@ -67,7 +67,7 @@ XQc1     ln    cbp   ec    0     npn13G2 Nx=1
 XQc2     lp    cbn   ec    0     npn13G2 Nx=1
 XRc1     vcc   ln    0     rppd w=1u l=4u b=0
 XRc2     vcc   lp    0     rppd w=1u l=4u b=0
-XMc      ec    vbn   0     0     sg13_hv_nmos w=10u l=1u ng=2 m=6 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMc      ec    vbn   0     0     sg13_hv_nmos w=9.4u l=1u ng=2 m=6 as=3.196p ad=1.786p ps=20.16u pd=10.16u
 
 XCwlp    lp    0     cparasitic c=10f
 XCwln    ln    0     cparasitic c=10f
