@@ -1,0 +1,409 @@
+# ============================================================================
+# slice.py  comparator slice layout from the kit's PCells
+# ============================================================================
+
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+PCELL_PATH = os.path.join(KIT, "libs.tech/klayout/python")
+sys.path[:0] = [PCELL_PATH, os.path.join(PCELL_PATH, "pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+FIXED_CELLS = os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "activ":     (1, 0),
+    "gatpoly":   (5, 0),
+    "cont":      (6, 0),
+    "metal1":    (8, 0),
+    "metal2":    (10, 0),
+    "psd":       (14, 0),
+    "via1":      (19, 0),
+    "via2":      (29, 0),
+    "metal3":    (30, 0),
+    "tgo":       (44, 0),
+    "via3":      (49, 0),
+    "metal4":    (50, 0),
+    "via4":      (66, 0),
+    "metal5":    (67, 0),
+    "topvia1":   (125, 0),
+    "topmetal1": (126, 0),
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+CUTS = ["via1", "via2", "via3", "via4"]
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+# npn13G2 cells abut on their pSD frames: 6.70 um across, 6.66 um between a
+# row and its mirror, 7.11 um between two rows of the same orientation.
+PITCH_X      = 6.70
+PITCH_MIRROR = 6.66
+PITCH_ROW    = 7.11
+WIRE         = 0.30
+PAD          = 0.39
+CUT          = 0.19
+TRACK_NEAR   = 2.10
+TRACK_FAR    = 2.90
+
+# npn13G2 terminals, from the cell's centre in its own orientation
+COLLECTOR_Y = 1.13
+BASE_Y      = -1.14
+BAR_EDGE    = 1.25
+
+# tail unit (nmosHV, two fingers), from the PCell's origin
+DRAIN_X = 1.53
+SOURCE_X = (0.15, 2.91)
+GATE_X = (0.84, 2.22)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.variants = {}
+        self.npn = self._kit_npn()
+
+    def _kit_npn(self):
+        kit = db.Layout()
+        kit.read(FIXED_CELLS)
+        cell = self.layout.create_cell("npn13G2")
+        cell.copy_tree(kit.cell("npn13G2"))
+        return cell
+
+    # shapes
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hwire(self, layer, x1, x2, y, width=WIRE):
+        half = width / 2
+        self.box(layer, min(x1, x2) - half, y - half, max(x1, x2) + half, y + half)
+
+    def vwire(self, layer, x, y1, y2, width=WIRE):
+        half = width / 2
+        self.box(layer, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
+
+    def via(self, x, y, lower="metal1", upper="metal2"):
+        first, last = METALS.index(lower), METALS.index(upper)
+        half, cut = PAD / 2, CUT / 2
+        for level in range(first, last + 1):
+            self.box(METALS[level], x - half, y - half, x + half, y + half)
+        for level in range(first, last):
+            self.box(CUTS[level], x - cut, y - cut, x + cut, y + cut)
+
+    def label(self, layer, text, x, y):
+        number = LAYERS[layer][0]
+        self.top.shapes(self.layout.layer(number, 25)).insert(db.DText(text, x, y))
+
+    # devices
+    def pcell(self, name, params, x, y, rotation=0, mirror=False):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
+        cell = self.variants[key]
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
+        return cell
+
+    def hbt(self, x, y, flipped=False):
+        self.top.insert(db.DCellInstArray(self.npn.cell_index(), db.DTrans(0, flipped, x, y)))
+
+    # npn13G2 terminals: collector and base by an M1 stub to a via at y_to,
+    # emitter by a via from its M2 pad
+    def collector(self, x, y, flipped, y_to, offset=0.0, upper="metal2"):
+        sign = -1 if flipped else 1
+        self.vwire("metal1", x + offset, y + sign * COLLECTOR_Y, y_to)
+        self.via(x + offset, y_to, "metal1", upper)
+
+    def base(self, x, y, flipped, y_to, offset=0.0, upper="metal2"):
+        sign = -1 if flipped else 1
+        self.vwire("metal1", x + offset, y + sign * BASE_Y, y_to)
+        self.via(x + offset, y_to, "metal1", upper)
+
+    def emitter(self, x, y, upper="metal3"):
+        self.via(x, y, "metal2", upper)
+
+    def shorted(self, x, y):
+        self.box("metal1", x - 0.975, y - 1.26, x + 0.975, y + 1.26)
+
+
+# ----------------------------------------------------------------------------
+# Tail row
+# ----------------------------------------------------------------------------
+def tail_unit(drawing, x, y_row, width, fingers):
+    """nmosHV unit with its top edge at y_row + 5; returns the drain x."""
+    finger = width / fingers
+    y = y_row + 5.0 - finger
+    drawing.pcell("nmosHV", {"w": f"{width:g}u", "l": "1u", "ng": str(fingers)}, x, y)
+
+    # gate strap to the vbn bar
+    last = 0.34 + 1.38 * (fingers - 1) + 1.0
+    drawing.box("gatpoly", x + 0.34, y_row + 5.10, x + last, y_row + 5.58)
+    for finger_index in range(fingers):
+        centre = x + 0.84 + 1.38 * finger_index
+        drawing.box("cont", centre - 0.08, y_row + 5.30, centre + 0.08, y_row + 5.46)
+
+    # sources down to the gnd bar
+    for finger_index in range(0, fingers + 1, 2):
+        left = x + 0.07 + 1.38 * finger_index
+        drawing.box("metal1", left, y_row - 0.8, left + 0.16, y + 0.5)
+
+    drain = x + 1.53
+    drawing.via(drain, y + finger * 0.3, "metal1", "metal3")
+    drawing.via(drain, y + finger * 0.7, "metal1", "metal3")
+    drawing.vwire("metal3", drain, y + finger * 0.3, y + finger * 0.7)
+    return drain, y + finger * 0.7
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+Y_ROW1    = 0.0
+Y_ROW2    = Y_ROW1 - PITCH_MIRROR
+Y_CASCODE = Y_ROW1 + PITCH_ROW
+Y_LATCH   = Y_ROW1
+Y_STEER   = Y_LATCH - PITCH_ROW
+Y_TAIL    = -18.0
+Y_GND     = Y_TAIL - 1.15
+Y_VBN     = Y_TAIL + 5.38
+Y_VCC     = 21.0
+
+PREAMP_X0 = 16.0
+LATCH_X0  = PREAMP_X0 + 5 * PITCH_X + 10.0
+
+
+def preamp_x(column):
+    return PREAMP_X0 + column * PITCH_X
+
+
+def latch_x(column):
+    return LATCH_X0 + column * PITCH_X
+
+
+def draw_preamp(drawing):
+    x = preamp_x
+
+    # input pair, common centroid with dummies at the row ends
+    rows = {Y_ROW1: ("D", "A", "B", "B", "A", "D"), Y_ROW2: ("D", "B", "A", "A", "B", "D")}
+    y_inp, y_inn = Y_ROW1 - 3.33 + 0.45, Y_ROW1 - 3.33 - 0.45
+    collector_tracks = {Y_ROW1: {"A": Y_ROW1 + TRACK_NEAR, "B": Y_ROW1 + TRACK_FAR},
+                        Y_ROW2: {"A": Y_ROW2 - TRACK_NEAR, "B": Y_ROW2 - TRACK_FAR}}
+    for y, pattern in rows.items():
+        flipped = y == Y_ROW2
+        offset = 0.45 if flipped else -0.45
+        for column, side in enumerate(pattern):
+            drawing.hbt(x(column), y, flipped)
+            if side == "D":
+                drawing.shorted(x(column), y)
+                drawing.emitter(x(column), y)
+                continue
+            drawing.collector(x(column), y, flipped, collector_tracks[y][side])
+            drawing.base(x(column), y, flipped, y_inp if side == "A" else y_inn, offset)
+            drawing.emitter(x(column), y)
+
+    # base lines
+    drawing.hwire("metal2", x(1) - 0.45, x(4) + 0.45, y_inp)
+    drawing.hwire("metal2", x(1) - 0.45, x(4) + 0.45, y_inn)
+    drawing.label("metal2", "inp", x(1) - 0.45, y_inp)
+    drawing.label("metal2", "inn", x(1) - 0.45, y_inn)
+
+    # collector lines, joined across the rows at the block's sides
+    cp_left, cn_right = x(0) - 1.6, x(5) + 1.6
+    drawing.hwire("metal2", cp_left, x(4), Y_ROW1 + TRACK_NEAR)
+    drawing.hwire("metal2", x(2), cn_right, Y_ROW1 + TRACK_FAR)
+    drawing.hwire("metal2", cp_left, x(3), Y_ROW2 - TRACK_NEAR)
+    drawing.hwire("metal2", x(1), cn_right, Y_ROW2 - TRACK_FAR)
+    for y in (Y_ROW1 + TRACK_NEAR, Y_ROW2 - TRACK_NEAR):
+        drawing.via(cp_left, y, "metal2", "metal3")
+    for y in (Y_ROW1 + TRACK_FAR, Y_ROW2 - TRACK_FAR):
+        drawing.via(cn_right, y, "metal2", "metal3")
+    drawing.vwire("metal3", cp_left, Y_ROW1 + TRACK_NEAR, Y_ROW2 - TRACK_NEAR)
+    drawing.vwire("metal3", cn_right, Y_ROW1 + TRACK_FAR, Y_ROW2 - TRACK_FAR)
+
+    # emitters: a bus in each row, joined down to the tail drains
+    for y in (Y_ROW1, Y_ROW2):
+        drawing.hwire("metal2", x(1), x(4), y, 0.5)
+    for column in range(1, 5):
+        drain, drain_top = tail_unit(drawing, x(column) - DRAIN_X, Y_TAIL, 10.0, 2)
+        drawing.vwire("metal3", x(column), Y_ROW1, drain_top)
+
+    # dummies to gnd
+    for column in (0, 5):
+        drawing.vwire("metal3", x(column), Y_ROW1, Y_GND)
+        drawing.via(x(column), Y_GND, "metal1", "metal3")
+
+    # cascodes
+    y_vcas = Y_CASCODE - 2.3
+    y_pn, y_po = Y_CASCODE + TRACK_NEAR, Y_CASCODE + TRACK_FAR
+    y_load = Y_CASCODE + 4.79
+    for column, y_emitter_track, y_output in ((2, Y_ROW1 + TRACK_NEAR, y_pn), (3, Y_ROW1 + TRACK_FAR, y_po)):
+        drawing.hbt(x(column), Y_CASCODE)
+        drawing.base(x(column), Y_CASCODE, False, y_vcas)
+        drawing.emitter(x(column), Y_CASCODE)
+        drawing.vwire("metal3", x(column), Y_CASCODE, y_emitter_track)
+        drawing.via(x(column), y_emitter_track, "metal2", "metal3")
+        drawing.collector(x(column), Y_CASCODE, False, y_output)
+        drawing.vwire("metal1", x(column), y_output, y_load - 0.28)
+
+        # loads, side by side above their cascodes
+        drawing.pcell("rppd", {"w": "2u", "l": "7.4u", "b": "0"}, x(column) - 1.0, y_load)
+        drawing.vwire("metal1", x(column), y_load + 7.68, Y_VCC)
+        drawing.via(x(column), Y_VCC)
+    drawing.label("metal2", "pn", x(2), y_pn)
+    drawing.label("metal2", "po", x(3), y_po)
+
+    # vcas: 44 um of rppd in two strips, the pull-down unit and the capacitor
+    strip = 9.0
+    y_strip = 19.6 - 22.28
+    for left in (strip, strip + 1.5):
+        drawing.pcell("rppd", {"w": "0.5u", "l": "22u", "b": "0"}, left, y_strip)
+    drawing.hwire("metal1", strip + 0.25, strip + 1.75, y_strip - 0.28)
+    drawing.vwire("metal1", strip + 0.25, y_strip + 22.28, Y_VCC)
+    drawing.via(strip + 0.25, Y_VCC)
+    x_vcas = strip + 1.75
+    drawing.via(x_vcas, y_strip + 22.28, "metal1", "metal3")
+    drawing.vwire("metal3", x_vcas, y_strip + 22.28, y_vcas)
+    drawing.via(x_vcas, y_vcas, "metal2", "metal3")
+    drawing.hwire("metal2", x_vcas, x(3), y_vcas)
+
+    pull_down = x(0) + 1.6
+    drain, drain_top = tail_unit(drawing, pull_down - DRAIN_X, Y_TAIL, 2.5, 1)
+    drawing.vwire("metal3", pull_down, drain_top, y_vcas)
+    drawing.via(pull_down, y_vcas, "metal2", "metal3")
+
+    cap_x, cap_y = 2.0, 5.0
+    drawing.pcell("cmim", {"w": "8u", "l": "8u"}, cap_x, cap_y)
+    drawing.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                                "vt1_columns": 1, "vt1_rows": 1}, cap_x + 4.0, cap_y + 10.6)
+    drawing.box("topmetal1", cap_x + 3.18, cap_y + 7.0, cap_x + 4.82, cap_y + 11.42)
+    drawing.hwire("metal3", cap_x + 4.0, x_vcas, cap_y + 10.6)
+    drawing.box("metal5", cap_x + 3.4, cap_y - 2.6, cap_x + 4.6, cap_y)
+    drawing.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+                  cap_x + 4.0, cap_y - 2.0)
+    drawing.vwire("metal3", cap_x + 4.0, cap_y - 2.0, Y_GND)
+    drawing.via(cap_x + 4.0, Y_GND, "metal1", "metal3")
+
+    return y_po, y_pn
+
+
+def draw_latch(drawing, y_po, y_pn):
+    x = latch_x
+    near_up, far_up = Y_LATCH + TRACK_NEAR, Y_LATCH + TRACK_FAR
+    near_down, far_down = Y_LATCH - TRACK_NEAR, Y_LATCH - TRACK_FAR
+
+    # gain and latch pairs: (collector track, base track, emitter group)
+    row = [(near_up, near_down, "egm"), (far_up, far_down, "egm"),
+           (far_up, far_down, "egm"), (near_up, near_down, "egm"),
+           (near_up, near_down, "elm"), (far_up, far_down, "elm"),
+           (near_up, near_down, "egs"), (far_up, far_down, "egs"),
+           (near_up, near_down, "els"), (far_up, far_down, "els")]
+    for column, (y_collector, y_base, group) in enumerate(row):
+        drawing.hbt(x(column), Y_LATCH)
+        drawing.collector(x(column), Y_LATCH, False, y_collector)
+        drawing.base(x(column), Y_LATCH, False, y_base)
+
+    # collector lines: mn mp over the master, sn sp over the slave
+    drawing.hwire("metal2", x(0), x(5) + 1.6, near_up)
+    drawing.hwire("metal2", x(0), x(5), far_up)
+    drawing.hwire("metal2", x(6), x(9) + 1.6, near_up)
+    drawing.hwire("metal2", x(6), x(9), far_up)
+
+    # base lines: ip in, then mp mn, then sp sn
+    drawing.hwire("metal2", x(0) - 5.0, x(3), near_down)
+    drawing.hwire("metal2", x(0) - 4.0, x(3), far_down)
+    drawing.hwire("metal2", x(4), x(7), near_down)
+    drawing.hwire("metal2", x(4), x(7), far_down)
+    drawing.hwire("metal2", x(8), x(9), near_down)
+    drawing.hwire("metal2", x(8), x(9) + 1.6, far_down)
+
+    # cross connections
+    for x_riser, y_from, y_to in ((x(4) + 1.6, far_up, near_down), (x(5) + 1.6, near_up, far_down),
+                                  (x(8) + 1.6, far_up, near_down), (x(9) + 1.6, near_up, far_down),
+                                  (x(0) - 5.0, y_po, near_down), (x(0) - 4.0, y_pn, far_down)):
+        drawing.via(x_riser, y_from, "metal2", "metal3")
+        drawing.via(x_riser, y_to, "metal2", "metal3")
+        drawing.vwire("metal3", x_riser, y_from, y_to)
+    drawing.hwire("metal2", preamp_x(3), x(0) - 5.0, y_po)
+    drawing.hwire("metal2", preamp_x(2), x(0) - 4.0, y_pn)
+    drawing.label("metal2", "mp", x(0), far_up)
+    drawing.label("metal2", "mn", x(0), near_up)
+
+    # emitter groups down to the steering pairs' collectors
+    for first, drop in ((0, 1.5), (4, 4.5), (6, 6.5), (8, 8.5)):
+        last = 3 if first == 0 else first + 1
+        drawing.hwire("metal2", x(first), x(last), Y_LATCH, 0.5)
+        drawing.via(x(drop), Y_LATCH, "metal2", "metal3")
+        drawing.vwire("metal3", x(drop), Y_LATCH, Y_STEER + TRACK_NEAR)
+
+    # steering pairs: (column, clock track, tail track)
+    y_ckcp, y_ckcn = Y_STEER - TRACK_NEAR, Y_STEER - TRACK_FAR
+    y_eg, y_el = Y_STEER - 4.0, Y_STEER - 4.7
+    for column, y_clock, y_tail in ((1.5, y_ckcn, y_eg), (4.5, y_ckcp, y_el),
+                                    (6.5, y_ckcp, y_eg), (8.5, y_ckcn, y_el)):
+        drawing.hbt(x(column), Y_STEER)
+        drawing.collector(x(column), Y_STEER, False, Y_STEER + TRACK_NEAR, upper="metal3")
+        drawing.base(x(column), Y_STEER, False, y_clock)
+        drawing.emitter(x(column), Y_STEER)
+        drawing.vwire("metal3", x(column), Y_STEER, y_tail)
+        drawing.via(x(column), y_tail, "metal2", "metal3")
+    drawing.hwire("metal2", x(1.5), x(8.5), y_ckcp)
+    drawing.hwire("metal2", x(1.5), x(8.5), y_ckcn)
+    drawing.label("metal2", "ckcp", x(1.5), y_ckcp)
+    drawing.label("metal2", "ckcn", x(1.5), y_ckcn)
+
+    # tails: 5 gain units, 6 latch units
+    drains = []
+    for unit in range(11):
+        width, y_tail = (10.0, y_eg) if unit < 5 else (9.4, y_el)
+        drain, drain_top = tail_unit(drawing, x(0) + 0.9 + 6.0 * unit - DRAIN_X, Y_TAIL, width, 2)
+        drawing.vwire("metal3", drain, drain_top, y_tail)
+        drawing.via(drain, y_tail, "metal2", "metal3")
+        drains.append(drain)
+    drawing.hwire("metal2", drains[0], x(6.5), y_eg)
+    drawing.hwire("metal2", x(4.5), drains[-1], y_el)
+
+    # loads, mirrored pairs between the columns they feed
+    y_load = Y_LATCH + 4.8
+    for x_load, y_track in ((x(2.5) - 1.0, far_up), (x(2.5) + 1.0, near_up),
+                            (x(7.5) - 1.0, far_up), (x(7.5) + 1.0, near_up)):
+        drawing.pcell("rppd", {"w": "1u", "l": "4u", "b": "0"}, x_load - 0.5, y_load)
+        drawing.vwire("metal1", x_load, y_load - 0.28, y_track)
+        drawing.via(x_load, y_track)
+        drawing.vwire("metal1", x_load, y_load + 4.28, Y_VCC)
+        drawing.via(x_load, Y_VCC)
+    return x(7.5) - 1.0, x(7.5) + 1.0, y_load
+
+
+def draw_rails(drawing, left, right):
+    drawing.hwire("metal1", left, right, Y_VBN)
+    drawing.box("metal1", left, Y_TAIL - 1.7, right, Y_TAIL - 0.6)
+    drawing.hwire("metal2", left, right, Y_VCC, 0.6)
+    width = round(right - left - 1.0, 1)
+    drawing.pcell("ptap1", {"w": f"{width:g}u", "l": "0.78u"}, left + 0.5, Y_TAIL - 1.7)
+    drawing.label("metal1", "vbn", left, Y_VBN)
+    drawing.label("metal1", "gnd", left, Y_GND)
+    drawing.label("metal2", "vcc", left, Y_VCC)
+
+
+def main():
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/slice.gds"
+    drawing = Drawing("slice")
+    y_po, y_pn = draw_preamp(drawing)
+    x_sp, x_sn, y_load = draw_latch(drawing, y_po, y_pn)
+    drawing.label("metal2", "sp", latch_x(6), Y_LATCH + TRACK_FAR)
+    drawing.label("metal2", "sn", latch_x(6), Y_LATCH + TRACK_NEAR)
+    draw_rails(drawing, 5.0, latch_x(0) + 64.0)
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    drawing.layout.write(output)
+
+
+if __name__ == "__main__":
+    main()
