@@ -2,17 +2,18 @@
 # Makefile  builds the logic views and runs the converter
 # ============================================================================
 
-PYTHON   ?= python3
-PDK_ROOT ?= /opt/pdk
-CELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIBERTY  := $(CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CELLS    := $(CELL_LIB)/spice/sg13g2_stdcell.spice
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON         ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT       ?= /opt/pdk
+CELL_LIB       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY        := $(CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS          := $(CELL_LIB)/spice/sg13g2_stdcell.spice
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic sine test pytest signoff clean
+.PHONY: all logic layout plot sine test pytest signoff clean
 
-all: logic sine
+all: logic layout sine
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -31,6 +32,22 @@ build/logic/adc_logic_gates.spice: build/logic/adc_logic.json tools/gates_to_spi
 	$(PYTHON) tools/gates_to_spice.py $< $(CELLS) --top adc_logic --include $(CELLS) --output $@
 
 # ----------------------------------------------------------------------------
+# Slice layout
+# ----------------------------------------------------------------------------
+# The kit's PCell library writes preprocessed modules to TMPDIR under fixed
+# names, so each build keeps its own folder.
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.py
+	@mkdir -p $(@D) build/layout/pcells
+	TMPDIR=$(abspath build/layout/pcells) $(KLAYOUT_PYTHON) layout/slice.py $@
+
+plot: doc/slice_layout.png
+
+doc/slice_layout.png: build/layout/slice.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# ----------------------------------------------------------------------------
 # Device lists for the stress bench
 # ----------------------------------------------------------------------------
 build/stress/hbt_nodes.txt: $(wildcard spice/*.spice) tools/devices.py
@@ -40,7 +57,7 @@ build/stress/hbt_nodes.txt: $(wildcard spice/*.spice) tools/devices.py
 # ----------------------------------------------------------------------------
 # Main job and tests
 # ----------------------------------------------------------------------------
-sine: logic
+sine: logic layout
 	signoff sim signoff/adc.toml sine --corner tt
 	@echo "codes, one a cycle:"
 	@tail -n +2 build/signoff/adc.sim.sine/spec/sine/tt/codes.txt | awk '{printf "%d ", $$2} END {print ""}'
@@ -50,7 +67,7 @@ test: logic pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

@@ -113,6 +113,21 @@ class Drawing:
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
         return cell
 
+    def mos(self, name, width, length, x, y, fingers=1):
+        """MOS PCell with its gates strapped by poly over the top edge of the
+        channel; returns the contact stripe centres and the gate contact."""
+        self.pcell(name, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}, x, y)
+        pitch = 0.38 + length
+        top = y + width / fingers
+        stripes = [x + 0.15 + index * pitch for index in range(fingers + 1)]
+        gates = [x + 0.34 + index * pitch + length / 2 for index in range(fingers)]
+        half = max(length / 2, 0.15)
+        self.box("gatpoly", gates[0] - half, top + 0.10, gates[-1] + half, top + 0.53)
+        for centre in gates:
+            self.box("cont", centre - 0.08, top + 0.30, centre + 0.08, top + 0.46)
+        self.box("metal1", gates[0] - 0.13, top + 0.25, gates[-1] + 0.13, top + 0.51)
+        return stripes, (gates[0], top + 0.38)
+
     def hbt(self, x, y, flipped=False):
         self.top.insert(db.DCellInstArray(self.npn.cell_index(), db.DTrans(0, flipped, x, y)))
 

@@ -89,18 +89,22 @@ following table.
 ## 3 Building and testing
 
 The project needs these tools on the machine: ngspice 45 with XSPICE d_cosim, Icarus
-Verilog, Yosys with read_slang, Python 3 with NumPy and pytest, the PDK under
-`$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command. Only a last line of
+Verilog, Yosys with read_slang, Python 3 with NumPy and pytest, a Python with the
+KLayout module (`$PYTHON_EXE`), the PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`,
+the sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failing
 item is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
 - `make` builds the logic views (Icarus image for d_cosim, Yosys gate netlist in
-  SPICE, device lists) and runs the main job: the whole circuit converting a
+  SPICE, device lists) and the slice layout, and runs the main job: the whole circuit converting a
   691.4 MHz full-scale sine at the typical corner, printing its codes and SNDR.
 - `make test` runs the unit tests of the measurement scripts and then `signoff run`
   on every configuration in `signoff/`.
+
+`make layout` draws the comparator slice into `build/layout/slice.gds`, and `make plot`
+renders it to `doc/slice_layout.png`.
 
 ## 4 Layout of the repository
 
@@ -110,6 +114,7 @@ Two commands do all the set-up on a fresh machine:
 | rtl/       | logic and its synthesis script                                 |
 | bench/     | ngspice testbenches, shared bench sources, post scripts        |
 | tools/     | gate netlist writer and device lists for the stress bench      |
+| layout/    | slice layout script and its plot script                        |
 | signoff/   | configuration, locked limits, pending list                     |
 | doc/       | design review and design notes                                 |
 | tests/     | unit tests of the scripts, with their inputs in tests/cases/   |
