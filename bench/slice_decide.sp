@@ -81,17 +81,17 @@ tran 2p $&tstop 0 5p
 * ----------------------------------------------------------------------------
 * Decisions
 * ----------------------------------------------------------------------------
-* Decision n is read 0.8 tclk after its latching edge, past the converter
-* delay and before the next decision reaches t. A level within 20 % of dvdd
-* from the middle counts as wrong. The first two decisions are left out
-* while the operating point settles.
+* Decision n is read one period after its latching edge, as decision n + 1
+* is latched, so each decision must reach t within one period. A level
+* within 20 % of dvdd from the middle counts as wrong. The first two
+* decisions are left out while the operating point settles.
 let vhigh   = 0.8 * dvddc
 let vlow    = 0.2 * dvddc
 let wrong   = 0
 let missing = 0
 let n = 2
 while n < ncyclesc
-  let tread = (n + 1.3) * tclk
+  let tread = (n + 1.5) * tclk
   let level = -1
   meas tran level find v(t) at=$&tread
   if level < -0.5

@@ -27,6 +27,7 @@ LAYERS = {
     "via1":      (19, 0),
     "via2":      (29, 0),
     "metal3":    (30, 0),
+    "nwell":     (31, 0),
     "tgo":       (44, 0),
     "via3":      (49, 0),
     "metal4":    (50, 0),
@@ -272,8 +273,6 @@ def draw_preamp(drawing):
         drawing.pcell("rppd", {"w": "2u", "l": "7.4u", "b": "0"}, x(column) - 1.0, y_load)
         drawing.vwire("metal1", x(column), y_load + 7.68, Y_VCC)
         drawing.via(x(column), Y_VCC)
-    drawing.label("metal2", "pn", x(2), y_pn)
-    drawing.label("metal2", "po", x(3), y_po)
 
     # vcas: 44 um of rppd in two strips, the pull-down unit and the capacitor
     strip = 9.0
@@ -348,8 +347,6 @@ def draw_latch(drawing, y_po, y_pn):
         drawing.vwire("metal3", x_riser, y_from, y_to)
     drawing.hwire("metal2", preamp_x(3), x(0) - 5.0, y_po)
     drawing.hwire("metal2", preamp_x(2), x(0) - 4.0, y_pn)
-    drawing.label("metal2", "mp", x(0), far_up)
-    drawing.label("metal2", "mn", x(0), near_up)
 
     # emitter groups down to the steering pairs' collectors
     for first, drop in ((0, 1.5), (4, 4.5), (6, 6.5), (8, 8.5)):
@@ -394,11 +391,192 @@ def draw_latch(drawing, y_po, y_pn):
         drawing.via(x_load, y_track)
         drawing.vwire("metal1", x_load, y_load + 4.28, Y_VCC)
         drawing.via(x_load, Y_VCC)
-    return x(7.5) - 1.0, x(7.5) + 1.0, y_load
 
 
-def draw_rails(drawing, left, right):
-    drawing.hwire("metal1", left, right, Y_VBN)
+# ----------------------------------------------------------------------------
+# CML to CMOS converter
+# ----------------------------------------------------------------------------
+# Each side is a column: follower over diode over its sink unit, with its
+# bypass capacitor above. The steering pair, its tail and the tail mirror
+# sit between the columns, the loads and the inverters to the right.
+CONVERTER_X = LATCH_X0 + 9 * PITCH_X + 8.2
+Y_DIODE     = Y_LATCH - PITCH_MIRROR - 0.90
+Y_GATE      = -1.62
+Y_DA        = -4.7
+Y_DB        = -3.3
+Y_JOG       = -12.3
+
+
+def converter_column(drawing, x, side, y_base_track):
+    """Follower, diode, sink and bypass capacitor; side is +1 on the left
+    column and -1 on the mirrored right one. Returns the gate lane's x."""
+    near, far = x + 0.7 * side, x - 0.7 * side
+    y_follower_stub = Y_LATCH - 2.5
+    y_diode_top, y_diode_bottom = Y_DIODE + TRACK_NEAR, Y_DIODE - TRACK_NEAR
+
+    # follower, flipped so its base faces the slave outputs
+    drawing.hbt(x, Y_LATCH, True)
+    drawing.base(x, Y_LATCH, True, y_base_track)
+    drawing.collector(x, Y_LATCH, True, y_follower_stub, far - x, "metal3")
+    drawing.vwire("metal3", far, y_follower_stub, Y_VCC)
+    drawing.via(far, Y_VCC, "metal2", "metal3")
+    drawing.emitter(x, Y_LATCH)
+    drawing.vwire("metal3", x, Y_LATCH, y_diode_top)
+
+    # diode: collector and base joined around the emitter
+    drawing.hbt(x, Y_DIODE)
+    drawing.collector(x, Y_DIODE, False, y_diode_top, upper="metal3")
+    drawing.base(x, Y_DIODE, False, y_diode_bottom, near - x, "metal3")
+    drawing.hwire("metal3", x, near, y_diode_top)
+    drawing.vwire("metal3", near, y_diode_top, y_diode_bottom)
+    drawing.emitter(x, Y_DIODE)
+
+    # sink unit under the diode
+    drain, drain_top = tail_unit(drawing, x - DRAIN_X, Y_TAIL, 10.0, 2)
+    drawing.vwire("metal3", x, Y_DIODE, drain_top)
+
+    # bypass capacitor: top plate to the follower emitter, bottom plate
+    # down on Metal4 to the diode emitter and the gate lane
+    lane = x + 1.6 * side
+    cap_left = x - 1.0 if side > 0 else x - 2.65
+    drawing.pcell("cmim", {"w": "3.65u", "l": "3.65u"}, cap_left, 5.5)
+    drawing.box("topmetal1", x - 0.78 * side, 8.0, x + 1.17 * side, 12.32)
+    drawing.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                                "vt1_columns": 1, "vt1_rows": 1}, x + 0.35 * side, 11.5)
+    drawing.vwire("metal3", x, 11.5, Y_LATCH)
+    drawing.box("metal5", lane - 0.35, 3.9, lane + 0.35, 5.2)
+    drawing.pcell("via_stack", {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+                  lane, 4.3)
+    drawing.vwire("metal4", lane, 4.3, Y_JOG)
+    drawing.via(lane, Y_JOG, "metal3", "metal4")
+    drawing.hwire("metal3", x, lane, Y_JOG)
+    drawing.via(lane, Y_GATE, "metal2", "metal4")
+    return lane
+
+
+def draw_converter(drawing):
+    left, centre = CONVERTER_X, CONVERTER_X + 8.5
+    load_x = centre + 6.0
+    inverters = load_x + 3.5
+    right = inverters + 9.5
+
+    # slave outputs to the follower bases
+    drawing.hwire("metal2", latch_x(9), left, Y_LATCH + TRACK_FAR)
+    drawing.hwire("metal2", latch_x(9), right, Y_LATCH + TRACK_NEAR)
+    lane_p = converter_column(drawing, left, 1, Y_LATCH + TRACK_FAR)
+    lane_n = converter_column(drawing, right, -1, Y_LATCH + TRACK_NEAR)
+
+    # steering pair, bulk on s
+    pair_y = -5.0
+    stripes_6, gate_6 = drawing.mos("pmosHV", 6.0, 0.45, centre - 2.3, pair_y, 2)
+    stripes_7, gate_7 = drawing.mos("pmosHV", 6.0, 0.45, centre + 0.34, pair_y, 2)
+    for stripe in (stripes_6[0], stripes_6[2], stripes_7[0], stripes_7[2]):
+        drawing.box("metal1", stripe - 0.08, pair_y - 0.75, stripe + 0.08, pair_y + 0.5)
+    drawing.hwire("metal1", centre - 3.9, stripes_7[2], pair_y - 0.6)
+    drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, centre - 4.4, pair_y + 1.0)
+    drawing.vwire("metal1", centre - 3.9, pair_y - 0.6, pair_y + 1.5)
+    drawing.box("nwell", centre - 4.64, pair_y - 0.62, centre + 2.92, pair_y + 3.62)
+    drawing.via(centre, pair_y - 0.6, "metal1", "metal3")
+    drawing.via(stripes_6[1], Y_DA, "metal1", "metal2")
+    drawing.via(stripes_7[1], Y_DB, "metal1", "metal2")
+    drawing.via(stripes_6[1], Y_GATE)
+    drawing.via(stripes_7[1], Y_GATE)
+    drawing.hwire("metal2", lane_p, stripes_6[1], Y_GATE)
+    drawing.hwire("metal2", stripes_7[1], lane_n, Y_GATE)
+
+    # tail and its mirror diode, bulk on vcc
+    tail_y, mirror_y = 2.5, 10.5
+    stripes_5, gate_5 = drawing.mos("pmosHV", 20.0, 1.0, centre - 1.53, tail_y, 2)
+    stripes_4, gate_4 = drawing.mos("pmosHV", 2.0, 1.0, centre + 2.5, mirror_y, 1)
+    y_vcc_bar = 1.3
+    for stripe in (stripes_5[0], stripes_5[2]):
+        drawing.box("metal1", stripe - 0.08, y_vcc_bar, stripe + 0.08, tail_y + 0.5)
+    drawing.box("metal1", stripes_4[0] - 0.08, y_vcc_bar, stripes_4[0] + 0.08, mirror_y + 0.5)
+    drawing.hwire("metal1", centre - 3.1, stripes_4[0], y_vcc_bar)
+    drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, centre - 3.6, 3.0)
+    drawing.vwire("metal1", centre - 3.1, y_vcc_bar, 3.5)
+    drawing.box("nwell", centre - 3.84, 1.88, centre + 4.8, mirror_y + 2.62)
+    drawing.via(stripes_5[0], y_vcc_bar, "metal1", "metal3")
+    drawing.vwire("metal3", stripes_5[0], y_vcc_bar, Y_VCC)
+    drawing.via(stripes_5[0], Y_VCC, "metal2", "metal3")
+    drawing.via(stripes_5[1], tail_y + 5.0, "metal1", "metal3")
+    drawing.vwire("metal3", centre, tail_y + 5.0, pair_y - 0.6)
+    y_strap = gate_4[1]
+    drawing.hwire("metal1", gate_5[0], stripes_4[1], y_strap, 0.26)
+    drawing.box("metal1", stripes_4[1] - 0.08, mirror_y + 1.9, stripes_4[1] + 0.08, y_strap)
+
+    # mirror reference from vbn
+    drain, drain_top = tail_unit(drawing, stripes_4[1] - DRAIN_X, Y_TAIL, 2.0, 1)
+    drawing.vwire("metal3", drain, drain_top, mirror_y + 1.0)
+    drawing.via(drain, mirror_y + 1.0, "metal1", "metal3")
+
+    # loads and inverters between the pair and the right column, which
+    # keeps the db wire short
+    for x_load, y_pad in ((load_x, Y_DA), (load_x + 1.5, Y_DB)):
+        y_origin = y_pad + 0.28
+        drawing.pcell("rppd", {"w": "0.5u", "l": "21u", "b": "0"}, x_load, y_origin)
+        centre_x = x_load + 0.25
+        drawing.via(centre_x, y_pad)
+        drawing.via(centre_x, y_origin + 21.28, "metal1", "metal3")
+        drawing.vwire("metal3", centre_x, y_origin + 21.28, Y_GND)
+        drawing.via(centre_x, Y_GND, "metal1", "metal3")
+    drawing.hwire("metal2", stripes_6[1], load_x + 0.25, Y_DA)
+    drawing.hwire("metal2", stripes_7[1], inverters + 1.2, Y_DB)
+    draw_inverters(drawing, inverters)
+    return right
+
+
+def draw_inverters(drawing, x):
+    top = -6.0
+    p_second, n_second = x + 3.3, x + 4.9
+
+    # first inverter db to y, second y to t; PMOS side by side in one well
+    stripes_8, gate_8 = drawing.mos("nmos", 0.5, 0.13, x, top - 0.5)
+    stripes_9, gate_9 = drawing.mos("pmos", 1.5, 0.13, x + 1.6, top - 1.5)
+    stripes_11, gate_11 = drawing.mos("pmos", 1.4, 0.13, p_second, top - 1.4)
+    stripes_10, gate_10 = drawing.mos("nmos", 0.7, 0.13, n_second, top - 0.7)
+    drawing.hwire("metal1", gate_8[0], gate_9[0], gate_8[1], 0.26)
+    drawing.hwire("metal1", gate_11[0], gate_10[0], gate_11[1], 0.26)
+
+    # db in
+    drawing.via(x + 1.2, Y_DB)
+    drawing.vwire("metal1", x + 1.2, Y_DB, gate_8[1])
+
+    # y
+    y_wire, x_turn = top - 0.25, p_second + 0.45
+    drawing.via(stripes_8[1], y_wire)
+    drawing.via(stripes_9[1], y_wire)
+    drawing.hwire("metal2", stripes_8[1], x_turn, y_wire)
+    drawing.vwire("metal2", x_turn, y_wire, gate_11[1])
+    drawing.via(x_turn, gate_11[1])
+
+    # t
+    y_out = top - 0.9
+    drawing.via(stripes_11[0], y_out)
+    drawing.via(stripes_10[0], top - 0.35)
+    drawing.hwire("metal2", stripes_11[0], stripes_10[0], y_out, PAD)
+    drawing.vwire("metal2", stripes_10[0], y_out, top - 0.35, PAD)
+    drawing.label("metal2", "t", stripes_10[0], y_out)
+
+    # supplies
+    y_drop = top - 2.9
+    for stripe, bottom in ((stripes_8[0], top - 0.5), (stripes_10[1], top - 0.7)):
+        drawing.box("metal1", stripe - 0.08, y_drop, stripe + 0.08, bottom + 0.2)
+        drawing.via(stripe, y_drop, "metal1", "metal3")
+        drawing.vwire("metal3", stripe, y_drop, Y_GND)
+        drawing.via(stripe, Y_GND, "metal1", "metal3")
+    y_dvdd = top - 2.2
+    for stripe, bottom in ((stripes_9[0], top - 1.5), (stripes_11[1], top - 1.4)):
+        drawing.box("metal1", stripe - 0.08, y_dvdd, stripe + 0.08, bottom + 0.2)
+    drawing.hwire("metal1", stripes_9[0], stripes_11[1], y_dvdd)
+    drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x + 2.2, y_dvdd - 1.6)
+    drawing.vwire("metal1", x + 2.7, y_dvdd, y_dvdd - 1.1)
+    drawing.box("nwell", x + 1.29, y_dvdd - 1.84, p_second + 1.12, top + 0.31)
+    drawing.label("metal1", "dvdd", stripes_9[0], y_dvdd)
+
+
+def draw_rails(drawing, left, right, vbn_right):
+    drawing.hwire("metal1", left, vbn_right, Y_VBN)
     drawing.box("metal1", left, Y_TAIL - 1.7, right, Y_TAIL - 0.6)
     drawing.hwire("metal2", left, right, Y_VCC, 0.6)
     width = round(right - left - 1.0, 1)
@@ -412,10 +590,9 @@ def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/slice.gds"
     drawing = Drawing("slice")
     y_po, y_pn = draw_preamp(drawing)
-    x_sp, x_sn, y_load = draw_latch(drawing, y_po, y_pn)
-    drawing.label("metal2", "sp", latch_x(6), Y_LATCH + TRACK_FAR)
-    drawing.label("metal2", "sn", latch_x(6), Y_LATCH + TRACK_NEAR)
-    draw_rails(drawing, 5.0, latch_x(0) + 64.0)
+    draw_latch(drawing, y_po, y_pn)
+    right = draw_converter(drawing)
+    draw_rails(drawing, 5.0, right + 5.0, right + 2.5)
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     drawing.layout.write(output)
 

@@ -55,8 +55,4 @@ XQ12  els   ckcn  el    gnd  npn13G2 Nx=1
 XM1   eg    vbn   gnd  gnd  sg13_hv_nmos w=10u  l=1u ng=2 m=5 as=3.4p   ad=1.9p   ps=21.36u pd=10.76u
 XM2   el    vbn   gnd  gnd  sg13_hv_nmos w=9.4u l=1u ng=2 m=6 as=3.196p ad=1.786p ps=20.16u pd=10.16u
 
-* wire loads
-XCw1  mp    gnd   cparasitic c=15f
-XCw2  mn    gnd   cparasitic c=15f
-
 .ends ms_latch

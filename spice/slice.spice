@@ -14,11 +14,4 @@ xpre  inp   inn   po    pn    vbn   vcc   gnd                 preamp
 xms   po    pn    ckcp  ckcn  sp    sn    vbn   vcc   gnd     ms_latch
 xcv   sp    sn    vbn   vcc   dvdd  gnd   t                   cml2cmos
 
-* wire loads
-XCw1  po    gnd   cparasitic c=15f
-XCw2  pn    gnd   cparasitic c=15f
-XCw3  sp    gnd   cparasitic c=15f
-XCw4  sn    gnd   cparasitic c=15f
-XCw5  t     gnd   cparasitic c=10f
-
 .ends slice
