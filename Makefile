@@ -1,14 +1,13 @@
 # ============================================================================
-# Makefile  builds the logic views and runs the converter
+# Makefile  builds logic views and slice layout, runs the converter
 # ============================================================================
 
-PYTHON         ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-PDK_ROOT       ?= /opt/pdk
-CELL_LIB       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIBERTY        := $(CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CELLS          := $(CELL_LIB)/spice/sg13g2_stdcell.spice
-CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+CELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS    := $(CELL_LIB)/spice/sg13g2_stdcell.spice
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
 .PHONY: all logic layout plot sine test pytest signoff clean
@@ -40,12 +39,12 @@ layout: build/layout/slice.gds
 
 build/layout/slice.gds: layout/slice.py
 	@mkdir -p $(@D) build/layout/pcells
-	TMPDIR=$(abspath build/layout/pcells) $(KLAYOUT_PYTHON) layout/slice.py $@
+	TMPDIR=$(abspath build/layout/pcells) $(PYTHON) layout/slice.py $@
 
 plot: doc/slice_layout.png
 
 doc/slice_layout.png: build/layout/slice.gds layout/plot.py
-	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+	$(PYTHON) layout/plot.py $< $@
 
 # ----------------------------------------------------------------------------
 # Device lists for the stress bench

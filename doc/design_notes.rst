@@ -218,3 +218,46 @@ blocks, which the converter benches have since replaced.
    other cycle's reading now counts as zero, which puts the threshold at
    that cycle's input. A larger one is still an error. The run gave
    0.209 LSB.
+
+5 Slice layout
+--------------
+
+The runs named here are ``signoff run`` and ``signoff sim`` runs of the
+slice configuration on the extracted layout, unless a note says otherwise.
+
+5.1 Latch load resistors too close
+   The master and slave load pairs (rppd 1 um by 4 um) were first drawn
+   0.6 um apart. Their salicide block, pSD and EXTBlock frames reach 0.2 um
+   past each body, so the gaps between the frames fell under the kit's
+   0.42 um and 0.31 um spacings (Sal.b, pSD.b, EXTB.b, EXTB.c). The bodies
+   of each pair are now 1 um apart.
+
+5.2 Last latch tail unit left out of the parallel merge
+   The gnd bar ended 0.2 um short of the outer source stripe of the last
+   latch tail unit. LVS then found five thick-oxide NMOS groups against the
+   schematic's four, because the open unit was no longer parallel to the
+   other five. The rails now run past the last unit.
+
+5.3 Spacings in the converter
+   The first converter layout broke four rules. The two inverter PMOS had
+   0.23 um between their pSD frames (pSD.b, 0.31 um) and were moved 0.3 um
+   apart. A via pad wider than the output wire left a 0.205 um notch against
+   the wire's other leg (M2.b), so that wire is now as wide as the pads. The
+   Metal3 pad of each capacitor's via stack sat 0.2 um from the follower's
+   vcc riser (M3.b) and was moved 0.35 um away from it. The TopMetal1 lead
+   of each top plate overhung the plate by 0.04 um and made a step that the
+   deck reads as too narrow (TM1.a), so the lead is now flush with the plate.
+
+5.4 Converter output late at slow_cold
+   At slow_cold the converter that is now in the slice takes t through the
+   middle of dvdd about 0.7 of a period after the latching edge, so a
+   reading 0.8 of a period after the edge found t still moving, in the
+   schematic too. The slice bench now
+   reads each decision one period after its edge, as the next one is
+   latched. The extracted slice still read 0.231 V for a low decision at
+   slow_cold, against the 0.228 V (20 % of dvdd) that counts as low. The db
+   wire ran 18 um from the pair past the right column to the loads and the
+   inverters, beside the da wire, and carried 4.3 fF, about 50 ps against
+   the 11.7 kohm load. The loads and the inverters were moved between the
+   pair and the right column, and da runs 1.4 um from db. The db wire now
+   carries 2.5 fF and the low decision reads 0.079 V at slow_cold.

@@ -32,7 +32,7 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 1100, 560)
+    view.save_image(png, 1200, 340)
 
 
 if __name__ == "__main__":

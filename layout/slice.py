@@ -56,12 +56,9 @@ TRACK_FAR    = 2.90
 # npn13G2 terminals, from the cell's centre in its own orientation
 COLLECTOR_Y = 1.13
 BASE_Y      = -1.14
-BAR_EDGE    = 1.25
 
-# tail unit (nmosHV, two fingers), from the PCell's origin
-DRAIN_X = 1.53
-SOURCE_X = (0.15, 2.91)
-GATE_X = (0.84, 2.22)
+# first drain stripe of an nmosHV unit (l = 1 um) from the PCell's origin
+DRAIN_X     = 1.53
 
 
 class Drawing:
@@ -73,6 +70,8 @@ class Drawing:
         self.variants = {}
         self.npn = self._kit_npn()
 
+    # The npn13G2 PCell draws GDS that the DRC deck refuses, so the kit's
+    # fixed cell is read from its GDS at build time.
     def _kit_npn(self):
         kit = db.Layout()
         kit.read(FIXED_CELLS)
@@ -106,12 +105,12 @@ class Drawing:
         self.top.shapes(self.layout.layer(number, 25)).insert(db.DText(text, x, y))
 
     # devices
-    def pcell(self, name, params, x, y, rotation=0, mirror=False):
+    def pcell(self, name, params, x, y):
         key = (name, tuple(sorted(params.items())))
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
         cell = self.variants[key]
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
         return cell
 
     def mos(self, name, width, length, x, y, fingers=1):
@@ -144,8 +143,8 @@ class Drawing:
         self.vwire("metal1", x + offset, y + sign * BASE_Y, y_to)
         self.via(x + offset, y_to, "metal1", upper)
 
-    def emitter(self, x, y, upper="metal3"):
-        self.via(x, y, "metal2", upper)
+    def emitter(self, x, y):
+        self.via(x, y, "metal2", "metal3")
 
     def shorted(self, x, y):
         self.box("metal1", x - 0.975, y - 1.26, x + 0.975, y + 1.26)
@@ -155,24 +154,17 @@ class Drawing:
 # Tail row
 # ----------------------------------------------------------------------------
 def tail_unit(drawing, x, y_row, width, fingers):
-    """nmosHV unit with its top edge at y_row + 5; returns the drain x."""
+    """nmosHV unit under the vbn bar, its channel's top edge at y_row + 5;
+    returns the drain x and the top of the drain's Metal3."""
     finger = width / fingers
     y = y_row + 5.0 - finger
-    drawing.pcell("nmosHV", {"w": f"{width:g}u", "l": "1u", "ng": str(fingers)}, x, y)
-
-    # gate strap to the vbn bar
-    last = 0.34 + 1.38 * (fingers - 1) + 1.0
-    drawing.box("gatpoly", x + 0.34, y_row + 5.10, x + last, y_row + 5.58)
-    for finger_index in range(fingers):
-        centre = x + 0.84 + 1.38 * finger_index
-        drawing.box("cont", centre - 0.08, y_row + 5.30, centre + 0.08, y_row + 5.46)
+    stripes, _ = drawing.mos("nmosHV", width, 1.0, x, y, fingers)
 
     # sources down to the gnd bar
-    for finger_index in range(0, fingers + 1, 2):
-        left = x + 0.07 + 1.38 * finger_index
-        drawing.box("metal1", left, y_row - 0.8, left + 0.16, y + 0.5)
+    for stripe in stripes[::2]:
+        drawing.box("metal1", stripe - 0.08, y_row - 0.8, stripe + 0.08, y + 0.5)
 
-    drain = x + 1.53
+    drain = stripes[1]
     drawing.via(drain, y + finger * 0.3, "metal1", "metal3")
     drawing.via(drain, y + finger * 0.7, "metal1", "metal3")
     drawing.vwire("metal3", drain, y + finger * 0.3, y + finger * 0.7)
@@ -248,7 +240,7 @@ def draw_preamp(drawing):
     for y in (Y_ROW1, Y_ROW2):
         drawing.hwire("metal2", x(1), x(4), y, 0.5)
     for column in range(1, 5):
-        drain, drain_top = tail_unit(drawing, x(column) - DRAIN_X, Y_TAIL, 10.0, 2)
+        _, drain_top = tail_unit(drawing, x(column) - DRAIN_X, Y_TAIL, 10.0, 2)
         drawing.vwire("metal3", x(column), Y_ROW1, drain_top)
 
     # dummies to gnd
@@ -289,7 +281,7 @@ def draw_preamp(drawing):
     drawing.hwire("metal2", x_vcas, x(3), y_vcas)
 
     pull_down = x(0) + 1.6
-    drain, drain_top = tail_unit(drawing, pull_down - DRAIN_X, Y_TAIL, 2.5, 1)
+    _, drain_top = tail_unit(drawing, pull_down - DRAIN_X, Y_TAIL, 2.5, 1)
     drawing.vwire("metal3", pull_down, drain_top, y_vcas)
     drawing.via(pull_down, y_vcas, "metal2", "metal3")
 
@@ -313,13 +305,10 @@ def draw_latch(drawing, y_po, y_pn):
     near_up, far_up = Y_LATCH + TRACK_NEAR, Y_LATCH + TRACK_FAR
     near_down, far_down = Y_LATCH - TRACK_NEAR, Y_LATCH - TRACK_FAR
 
-    # gain and latch pairs: (collector track, base track, emitter group)
-    row = [(near_up, near_down, "egm"), (far_up, far_down, "egm"),
-           (far_up, far_down, "egm"), (near_up, near_down, "egm"),
-           (near_up, near_down, "elm"), (far_up, far_down, "elm"),
-           (near_up, near_down, "egs"), (far_up, far_down, "egs"),
-           (near_up, near_down, "els"), (far_up, far_down, "els")]
-    for column, (y_collector, y_base, group) in enumerate(row):
+    # gain and latch pairs, Q1a Q2a Q2b Q1b Q3 Q4 Q5 Q6 Q7 Q8
+    near, far = (near_up, near_down), (far_up, far_down)
+    row = [near, far, far, near, near, far, near, far, near, far]
+    for column, (y_collector, y_base) in enumerate(row):
         drawing.hbt(x(column), Y_LATCH)
         drawing.collector(x(column), Y_LATCH, False, y_collector)
         drawing.base(x(column), Y_LATCH, False, y_base)
@@ -397,8 +386,8 @@ def draw_latch(drawing, y_po, y_pn):
 # CML to CMOS converter
 # ----------------------------------------------------------------------------
 # Each side is a column: follower over diode over its sink unit, with its
-# bypass capacitor above. The steering pair, its tail and the tail mirror
-# sit between the columns, the loads and the inverters to the right.
+# bypass capacitor above. The steering pair with its tail and mirror, then
+# the loads and the inverters, sit between the columns.
 CONVERTER_X = LATCH_X0 + 9 * PITCH_X + 8.2
 Y_DIODE     = Y_LATCH - PITCH_MIRROR - 0.90
 Y_GATE      = -1.62
@@ -432,7 +421,7 @@ def converter_column(drawing, x, side, y_base_track):
     drawing.emitter(x, Y_DIODE)
 
     # sink unit under the diode
-    drain, drain_top = tail_unit(drawing, x - DRAIN_X, Y_TAIL, 10.0, 2)
+    _, drain_top = tail_unit(drawing, x - DRAIN_X, Y_TAIL, 10.0, 2)
     drawing.vwire("metal3", x, Y_DIODE, drain_top)
 
     # bypass capacitor: top plate to the follower emitter, bottom plate
@@ -468,8 +457,8 @@ def draw_converter(drawing):
 
     # steering pair, bulk on s
     pair_y = -5.0
-    stripes_6, gate_6 = drawing.mos("pmosHV", 6.0, 0.45, centre - 2.3, pair_y, 2)
-    stripes_7, gate_7 = drawing.mos("pmosHV", 6.0, 0.45, centre + 0.34, pair_y, 2)
+    stripes_6, _ = drawing.mos("pmosHV", 6.0, 0.45, centre - 2.3, pair_y, 2)
+    stripes_7, _ = drawing.mos("pmosHV", 6.0, 0.45, centre + 0.34, pair_y, 2)
     for stripe in (stripes_6[0], stripes_6[2], stripes_7[0], stripes_7[2]):
         drawing.box("metal1", stripe - 0.08, pair_y - 0.75, stripe + 0.08, pair_y + 0.5)
     drawing.hwire("metal1", centre - 3.9, stripes_7[2], pair_y - 0.6)

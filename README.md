@@ -89,9 +89,8 @@ following table.
 ## 3 Building and testing
 
 The project needs these tools on the machine: ngspice 45 with XSPICE d_cosim, Icarus
-Verilog, Yosys with read_slang, Python 3 with NumPy and pytest, a Python with the
-KLayout module (`$PYTHON_EXE`), the PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`,
-the sign-off command. Only a last line of
+Verilog, Yosys with read_slang, Python 3 with NumPy, pytest and the KLayout module, the
+PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failing
 item is on the pending list.
 
