@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile  builds the logic views and runs the converter
+# Makefile  builds logic views and slice layout, runs the converter
 # ============================================================================
 
 PYTHON   ?= python3
@@ -10,9 +10,9 @@ CELLS    := $(CELL_LIB)/spice/sg13g2_stdcell.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic sine test pytest signoff clean
+.PHONY: all logic layout plot sine test pytest signoff clean
 
-all: logic sine
+all: logic layout sine
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -31,6 +31,22 @@ build/logic/adc_logic_gates.spice: build/logic/adc_logic.json tools/gates_to_spi
 	$(PYTHON) tools/gates_to_spice.py $< $(CELLS) --top adc_logic --include $(CELLS) --output $@
 
 # ----------------------------------------------------------------------------
+# Slice layout
+# ----------------------------------------------------------------------------
+# The kit's PCell library writes preprocessed modules to TMPDIR under fixed
+# names, so each build keeps its own folder.
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.py
+	@mkdir -p $(@D) build/layout/pcells
+	TMPDIR=$(abspath build/layout/pcells) $(PYTHON) layout/slice.py $@
+
+plot: doc/slice_layout.png
+
+doc/slice_layout.png: build/layout/slice.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
+
+# ----------------------------------------------------------------------------
 # Device lists for the stress bench
 # ----------------------------------------------------------------------------
 build/stress/hbt_nodes.txt: $(wildcard spice/*.spice) tools/devices.py
@@ -40,7 +56,7 @@ build/stress/hbt_nodes.txt: $(wildcard spice/*.spice) tools/devices.py
 # ----------------------------------------------------------------------------
 # Main job and tests
 # ----------------------------------------------------------------------------
-sine: logic
+sine: logic layout
 	signoff sim signoff/adc.toml sine --corner tt
 	@echo "codes, one a cycle:"
 	@tail -n +2 build/signoff/adc.sim.sine/spec/sine/tt/codes.txt | awk '{printf "%d ", $$2} END {print ""}'
@@ -50,7 +66,7 @@ test: logic pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
