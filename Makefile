@@ -49,9 +49,15 @@ doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 # ----------------------------------------------------------------------------
 # Device lists for the stress bench
 # ----------------------------------------------------------------------------
-build/stress/hbt_nodes.txt: $(wildcard spice/*.spice) tools/devices.py
+# The slice is simulated from its extracted layout, whose inner nets and
+# devices carry the extractor's names, so its list comes from that netlist.
+build/extracted/slice.spice: build/layout/slice.gds spice/slice.spice spice/preamp.spice spice/ms_latch.spice spice/cml2cmos.spice signoff/slice.toml
+	signoff extract signoff/slice.toml slice
+
+build/stress/hbt_nodes.txt: $(wildcard spice/*.spice) tools/devices.py build/extracted/slice.spice
 	@mkdir -p $(@D)
-	$(PYTHON) tools/devices.py spice/adc_core.spice --top adc_core --instance xadc --output-dir build/stress
+	$(PYTHON) tools/devices.py spice/adc_core.spice --top adc_core --instance xadc --output-dir build/stress \
+	    --replace slice=build/extracted/slice.spice
 
 # ----------------------------------------------------------------------------
 # Main job and tests

@@ -28,14 +28,14 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 set num_threads=1
 save vinp vinn xadc.xarray.ckcp8 xadc.xarray.ckcn8 xadc.vbn ckl dvdd fclk_value
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ xadc.xarray.xs1.xms.mp xadc.xarray.xs1.xms.mn xadc.xarray.xs2.xms.mp xadc.xarray.xs2.xms.mn
-+ xadc.xarray.xs3.xms.mp xadc.xarray.xs3.xms.mn xadc.xarray.xs4.xms.mp xadc.xarray.xs4.xms.mn
-+ xadc.xarray.xs5.xms.mp xadc.xarray.xs5.xms.mn xadc.xarray.xs6.xms.mp xadc.xarray.xs6.xms.mn
-+ xadc.xarray.xs7.xms.mp xadc.xarray.xs7.xms.mn xadc.xarray.xs8.xms.mp xadc.xarray.xs8.xms.mn
-+ xadc.xarray.xs9.xms.mp xadc.xarray.xs9.xms.mn xadc.xarray.xs10.xms.mp xadc.xarray.xs10.xms.mn
-+ xadc.xarray.xs11.xms.mp xadc.xarray.xs11.xms.mn xadc.xarray.xs12.xms.mp xadc.xarray.xs12.xms.mn
-+ xadc.xarray.xs13.xms.mp xadc.xarray.xs13.xms.mn xadc.xarray.xs14.xms.mp xadc.xarray.xs14.xms.mn
-+ xadc.xarray.xs15.xms.mp xadc.xarray.xs15.xms.mn
++ v(xadc.xarray.xs1.xms.mp) v(xadc.xarray.xs1.xms.mn) v(xadc.xarray.xs2.xms.mp) v(xadc.xarray.xs2.xms.mn)
++ v(xadc.xarray.xs3.xms.mp) v(xadc.xarray.xs3.xms.mn) v(xadc.xarray.xs4.xms.mp) v(xadc.xarray.xs4.xms.mn)
++ v(xadc.xarray.xs5.xms.mp) v(xadc.xarray.xs5.xms.mn) v(xadc.xarray.xs6.xms.mp) v(xadc.xarray.xs6.xms.mn)
++ v(xadc.xarray.xs7.xms.mp) v(xadc.xarray.xs7.xms.mn) v(xadc.xarray.xs8.xms.mp) v(xadc.xarray.xs8.xms.mn)
++ v(xadc.xarray.xs9.xms.mp) v(xadc.xarray.xs9.xms.mn) v(xadc.xarray.xs10.xms.mp) v(xadc.xarray.xs10.xms.mn)
++ v(xadc.xarray.xs11.xms.mp) v(xadc.xarray.xs11.xms.mn) v(xadc.xarray.xs12.xms.mp) v(xadc.xarray.xs12.xms.mn)
++ v(xadc.xarray.xs13.xms.mp) v(xadc.xarray.xs13.xms.mn) v(xadc.xarray.xs14.xms.mp) v(xadc.xarray.xs14.xms.mn)
++ v(xadc.xarray.xs15.xms.mp) v(xadc.xarray.xs15.xms.mn)
 tran 5p $&tstop
 write thresholds.raw all
 

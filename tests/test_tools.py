@@ -32,6 +32,25 @@ def test_devices_flatten_names(tmp_path):
     assert ".save v(xdut.midp)" in (tmp_path / "save.spice").read_text()
 
 
+def test_devices_replaced_cell(tmp_path):
+    status = devices.main([os.path.join(CASES, "chain.spice"), "--top", "chain",
+                           "--instance", "xdut", "--output-dir", str(tmp_path),
+                           "--replace", "pair=" + os.path.join(CASES, "pair_extracted.spice")])
+    assert status == 0
+    rows = (tmp_path / "hbt_nodes.txt").read_text().split("\n")[1:]
+    assert rows[0] == "xdut.xfirst.x0 xdut.midp inp xdut.xfirst.tail"
+    tails = (tmp_path / "tail_nodes.txt").read_text().split("\n")[1:]
+    assert tails[0] == "xdut.xfirst.x2 xdut.xfirst.tail vbn 0"
+    assert tails[1] == "xdut.xfirst.x3 xdut.xfirst.tail vbn 0"
+
+
+def test_devices_replacement_without_cell(tmp_path, capsys):
+    assert devices.main([os.path.join(CASES, "chain.spice"), "--top", "chain",
+                         "--instance", "xdut", "--output-dir", str(tmp_path),
+                         "--replace", "slice=" + os.path.join(CASES, "pair_extracted.spice")]) == 1
+    assert "no subcircuit slice" in capsys.readouterr().err
+
+
 def test_devices_missing_file(tmp_path, capsys):
     assert devices.main([str(tmp_path / "none.spice"), "--top", "chain", "--instance", "x",
                          "--output-dir", str(tmp_path)]) == 1
