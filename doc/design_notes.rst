@@ -251,7 +251,7 @@ blocks, which the converter benches have since replaced.
    The following table gives the converter bench over 30 mismatch seeds,
    from ``signoff sim signoff/adc.toml converter --corner CORNER --samples 30``.
 
-   =========  ===========  =======
+   =========  ===========  ==============
    Corner     Stuck edges  Delay (ps)
    =========  ===========  ==============
    tt         0            286 to 334
@@ -268,7 +268,7 @@ blocks, which the converter benches have since replaced.
    -20 C and 562 ps at 85 C at slow_cold, and 299 and 387 ps at fast_hot.
    At 2 GHz and slow_cold the stretch row failed, with 12 wrong decisions at
    -20 C and no capture edge found at 85 C.
-=======
+
 6 Slice layout
 --------------
 
