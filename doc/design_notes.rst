@@ -269,6 +269,48 @@ blocks, which the converter benches have since replaced.
    At 2 GHz and slow_cold the stretch row failed, with 12 wrong decisions at
    -20 C and no capture edge found at 85 C.
 
+5.3 Operating point at tt, 2.625 V and 85 C
+   The stress run at tt, 2.625 V and 85 C still lost its operating point
+   with the shunt of note 4.7. Gmin stepping met NaN from the HBT
+   self-heating and OSDI warnings that rppd bodies exceeded vmax, and source
+   stepping failed after it. Self-heating was switched off (selft=0) in
+   subsets of the HBTs, one stress run each. Off in the clock buffer and
+   the T/H, the point was still lost. Off in the clock buffer and in the
+   CML-to-CMOS converter's followers, it was found (VCE 1.148 V). The old
+   converter hung each follower on a 34 kohm rppd from 1.7 V, the resistor
+   that the warnings named. With the converter of note 5.2, whose
+   followers feed HBT diodes and thick-oxide sinks, the point was found
+   with self-heating kept in every HBT: VCE 1.145 V at 85 C and 1.171 V at
+   -20 C (``signoff sim signoff/adc.toml stress --corner tt``, schematic
+   slice), and 1.145 V and 1.168 V with the extracted slice. Self-heating
+   stays on in every HBT, so no figure is taken without it.
+
+5.4 Operating point of the thresholds bench at fast_hot, seed 1
+   With the converter of note 5.2 and the schematic slice, seed 1 at
+   fast_hot still lost its operating point in the same way. Op-only runs
+   of that deck with selft=0 in the clock buffer alone, in the converters
+   alone, in the T/H alone, in the slices alone and in every HBT failed as
+   well. With every HBT cold the ladder's rppd segments reported vmax and
+   jmax warnings in gmin stepping instead of NaN, so self-heating is not
+   the only trigger. With the extracted slice the same seed's operating
+   point was found by true gmin stepping in 263 s.
+
+5.5 Run time
+   The operating point of a whole-converter run takes 100 s at tt and 180
+   to 260 s at fast_hot, because dynamic gmin stepping fails after many
+   iterations and true gmin stepping then finds the point. With 100
+   iterations a step in place of 500 the operating point of the th bench at
+   tt took 26 s and of the ramp bench at fast_hot 36 s, but the thresholds
+   bench at fast_hot lost its point in seed 1 with 100 and with 200
+   iterations, so the limit stays at 500. A 20 ps step limit with
+   self-heating off in the clock buffer and the T/H failed at 6.4 ns with
+   "timestep too small" at the clock buffer's input pair, as in note 4.9.
+   A bench clock built from its first, third and fifth harmonics, with no
+   corner for the step control to land on, started at its crossing point
+   and lost the operating point. Self-heating off in every HBT cut the th
+   bench at tt from 488 to 455 s of CPU and moved hd3 by 0.1 dB, but it
+   stays on (note 5.3).
+
 6 Slice layout
 --------------
 
