@@ -300,9 +300,11 @@ blocks, which the converter benches have since replaced.
    to 260 s at fast_hot, because dynamic gmin stepping fails after many
    iterations and true gmin stepping then finds the point. With 100
    iterations a step in place of 500 the operating point of the th bench at
-   tt took 26 s and of the ramp bench at fast_hot 36 s, but the thresholds
-   bench at fast_hot lost its point in seed 1 with 100 and with 200
-   iterations, so the limit stays at 500. A 20 ps step limit with
+   tt took 26 s and of the ramp bench at fast_hot 36 s. In the thresholds
+   bench at fast_hot, seed 1, gmin and source stepping then failed with 100
+   and with 200 iterations (the transient operating point that ngspice
+   tries next was stopped after several minutes), so the limit stays at
+   500. A 20 ps step limit with
    self-heating off in the clock buffer and the T/H failed at 6.4 ns with
    "timestep too small" at the clock buffer's input pair, as in note 4.9.
    A bench clock built from its first, third and fifth harmonics, with no
