@@ -10,7 +10,7 @@ CELLS    := $(CELL_LIB)/spice/sg13g2_stdcell.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic sine test pytest signoff clean
+.PHONY: all logic sine test pytest signoff crossings clean
 
 all: logic sine
 
@@ -55,6 +55,13 @@ signoff: logic
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ----------------------------------------------------------------------------
+# Three runs at a time, because the crossings are run beside other work.
+crossings: logic
+	signoff run -j 3 crossings/adc_crossings.toml
 
 clean:
 	rm -rf build
