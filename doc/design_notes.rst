@@ -76,6 +76,61 @@ blocks, which the converter benches have since replaced.
    after two cycles, and at 2 GHz and slow_cold the logic clock converter
    cannot follow a 250 ps half period. Both are open items.
 
+2.5 Converter delay of 277 to 355 ps at the corner crossings
+   The converter built around the thick-oxide PMOS steering pair missed the
+   specification's 250 ps at every crossing of the corner-crossing run
+   (design review, section 3), from 277.5 ps at fast_hot_low to 355.1 ps at
+   slow_cold, with no edge stuck. A rerun of the converter bench that saved
+   the inner nodes of the data converter split the delay after the input
+   crossing as in the following table. The worst of both edges is given.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Gates cross
+        - db at mid-swing
+        - y at dvdd/2
+        - out at dvdd/2
+        - db 10-90 %
+      * - slow_cold
+        - 29 ps
+        - 110 ps
+        - 240 ps
+        - 355 ps
+        - 334 ps
+      * - fast_hot_low
+        - 25 ps
+        - 103 ps
+        - 210 ps
+        - 277 ps
+        - 289 ps
+      * - slow_devices_fast_passives
+        - 23 ps
+        - 92 ps
+        - 223 ps
+        - 327 ps
+        - 291 ps
+      * - fast_devices_slow_passives
+        - 31 ps
+        - 123 ps
+        - 221 ps
+        - 291 ps
+        - 311 ps
+
+   The level shift and the pair are fast. The delay is set by db, which has
+   only its 11.7 kohm rppd load and swings 0.25 to 0.97 V with a 10-90 % time
+   of 270 to 330 ps, about half a period, so its time constant is near 140 ps.
+   The first inverter then switches on a slow edge and takes 100 to 140 ps
+   from db at mid-swing to y at dvdd/2, and the second inverter adds 65 to
+   115 ps at 1.14 V. Slow passives add 14 to 28 ps through the higher load
+   resistance. The fix proposed is to halve the load resistance and double
+   the tail current, which halves the time constant of db and keeps its
+   levels if the pair is widened to steer the same share of the larger
+   tail. That costs about 0.1 mA more from vcc in each of the sixteen
+   converters, and more gate charge from the followers, so the gate delay
+   must be checked again.
+
 3 Bias and clock buffer
 -----------------------
 
@@ -218,3 +273,44 @@ blocks, which the converter benches have since replaced.
    other cycle's reading now counts as zero, which puts the threshold at
    that cycle's input. A larger one is still an error. The run gave
    0.209 LSB.
+
+4.11 Operating point lost at the hot corner crossings
+   In the corner-crossing run (design review, section 3) ngspice found no
+   operating point of the whole converter at fast_hot_low (ff, 2.375 V,
+   85 C) in the th, bias_loop and start-up benches, and none at
+   fast_devices_slow_passives (ff, 2.625 V, 85 C) in the bias_loop and
+   start-up benches. Each run meets NaN from the HBT self-heating model in
+   dynamic gmin stepping, true gmin and source stepping then fail, and the
+   transient operating point stops with a time step too small at the clock
+   buffer's input transistor (xclock.xq1). Which benches fail moves with
+   unrelated edits. With the earlier converter the th and stress benches lost
+   the point at fast_devices_slow_passives as well, the start-up bench found
+   it at fast_hot_low, and the bias_loop bench found it at
+   slow_devices_fast_passives in under a minute, where it now takes four.
+
+   No headroom is lost. With self-heating switched off in every HBT the
+   operating point of both crossings was found in about two minutes of CPU.
+   Its lowest tail VDS is 0.548 V (the T/H output pair at 2.375 V), the
+   highest VBC of any HBT is 0.33 V (the replica cascode of the clock
+   buffer), and every conducting HBT has at least 0.42 V of VCE. The same
+   change gave HD3 of -49.12 dBc and 69.6 deg of phase margin at
+   fast_hot_low, and 1.146 V of VCE at fast_devices_slow_passives, with the
+   earlier converter. Heat is not the trigger either. The fast_hot_low
+   corner loses the point the same way at 27 C (the first point of a DC
+   temperature sweep) and with dvdd at 1.26 V, and node sets on all 1,733
+   nodes from the point found without self-heating did not help. With
+   self-heating kept only on the clock buffer's output followers (XQ5 and
+   XQ6, 1.25 mA each), or only on the T/H's ladder followers (XQ17 and XQ18,
+   1 mA each), gmin stepping still met NaN.
+
+   The fix proposed is to switch self-heating off (selft=0) on every HBT of
+   the converter, through a parameter that the benches set, because no
+   setting of the solver was found that gets past the NaN. By hand every
+   HBT stays under about 1.3 mW, and the heat rise of the hottest (the clock
+   buffer's Nx=2 followers) is near 8 K by the model's thermal resistance.
+   At slow_cold and fast_hot_low, where both runs complete, switching it off
+   moved HD3 by 0.09 dB, the latch swing by 0.24 mV, the slice delay by
+   0.25 ps, the clock edge by 0.24 ps and the phase margin by less than
+   0.001 deg. The start-up error at slow_cold moved from 0.97 % to 0.95 %,
+   more than a tenth of that row's margin, so the start-up margin must be
+   restored before the change is made.
