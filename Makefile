@@ -54,10 +54,17 @@ doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 build/extracted/slice.spice: build/layout/slice.gds spice/slice.spice spice/preamp.spice spice/ms_latch.spice spice/cml2cmos.spice signoff/slice.toml
 	signoff extract signoff/slice.toml slice
 
-build/stress/hbt_nodes.txt: $(wildcard spice/*.spice) tools/devices.py build/extracted/slice.spice
+# Magic writes each MOS finger as a device of its own, which made the
+# converter benches far slower than the schematic. The converter simulates
+# the extraction with its fingers merged back and the shorted dummies
+# dropped, every parasitic capacitor kept.
+build/extracted/slice_merged.spice: build/extracted/slice.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< --output $@
+
+build/stress/hbt_nodes.txt: $(wildcard spice/*.spice) tools/devices.py build/extracted/slice_merged.spice
 	@mkdir -p $(@D)
 	$(PYTHON) tools/devices.py spice/adc_core.spice --top adc_core --instance xadc --output-dir build/stress \
-	    --replace slice=build/extracted/slice.spice
+	    --replace slice=build/extracted/slice_merged.spice
 
 # ----------------------------------------------------------------------------
 # Main job and tests

@@ -9,6 +9,7 @@ import pytest
 
 import devices
 import gates_to_spice
+import merge_fingers
 import stress
 from rawfile import write_raw
 from records import RecordError
@@ -55,6 +56,37 @@ def test_devices_missing_file(tmp_path, capsys):
     assert devices.main([str(tmp_path / "none.spice"), "--top", "chain", "--instance", "x",
                          "--output-dir", str(tmp_path)]) == 1
     assert "file not found" in capsys.readouterr().err
+
+
+# merge_fingers
+
+def test_merge_fingers_sums_flipped_finger(tmp_path):
+    out = tmp_path / "merged.spice"
+    assert merge_fingers.main([os.path.join(CASES, "fingers.spice"), "--output", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    devices_left = [line.split()[0] for line in lines if line.startswith("X")]
+    assert devices_left == ["X0", "X2", "X3", "X5"]
+    merged = next(line for line in lines if line.startswith("X0 "))
+    fields = dict(field.split("=") for field in merged.split() if "=" in field)
+    assert merged.split()[1:4] == ["tail", "vbn", "gnd"]
+    assert float(fields["w"]) == pytest.approx(10e-6)
+    assert float(fields["as"]) == pytest.approx(3.4e-12)
+    assert float(fields["ad"]) == pytest.approx(1.9e-12)
+    assert float(fields["ps"]) == pytest.approx(21.36e-6)
+    assert fields["ng"] == "2" and fields["l"] == "1u"
+    assert "C0 a gnd 1.5e-15" in lines
+
+
+def test_merge_fingers_missing_width(tmp_path, capsys):
+    case = tmp_path / "bad.spice"
+    case.write_text(".subckt cell d g s b\nX0 d g s b sg13_lv_nmos l=0.13u as=1p ad=1p ps=1u pd=1u\n.ends\n")
+    assert merge_fingers.main([str(case), "--output", str(tmp_path / "out.spice")]) == 1
+    assert "no w" in capsys.readouterr().err
+
+
+def test_merge_fingers_missing_file(tmp_path, capsys):
+    assert merge_fingers.main([str(tmp_path / "none.spice"), "--output", str(tmp_path / "o")]) == 1
+    assert "merge_fingers:" in capsys.readouterr().err
 
 
 # stress
