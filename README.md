@@ -103,7 +103,8 @@ Two commands do all the set-up on a fresh machine:
   on every configuration in `signoff/`.
 
 `make layout` draws the comparator slice into `build/layout/slice.gds`, and `make plot`
-renders it to `doc/slice_layout.png`.
+renders it to `doc/slice_layout.png`. `make crossings` runs the shortest bench of each
+block at the crossings of the specification's ranges, outside CI.
 
 ## 4 Layout of the repository
 
@@ -112,8 +113,9 @@ renders it to `doc/slice_layout.png`.
 | spice/     | one subcircuit a block, `adc_core` the analog top level        |
 | rtl/       | logic and its synthesis script                                 |
 | bench/     | ngspice testbenches, shared bench sources, post scripts        |
-| tools/     | gate netlist writer and device lists for the stress bench      |
+| tools/     | gate netlist writer, device lists, extracted-finger merge      |
 | layout/    | slice layout script and its plot script                        |
-| signoff/   | configuration, locked limits, pending list                     |
+| signoff/   | configurations, locked limits, pending list                    |
+| crossings/ | configuration of the corner crossings, run outside CI          |
 | doc/       | design review and design notes                                 |
 | tests/     | unit tests of the scripts, with their inputs in tests/cases/   |
