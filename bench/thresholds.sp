@@ -26,16 +26,19 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
+
+* The slices are simulated from their extracted layout, whose master nets
+* are named xms_mp and xms_mn.
 save vinp vinn xadc.xarray.ckcp8 xadc.xarray.ckcn8 xadc.vbn ckl dvdd fclk_value
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ v(xadc.xarray.xs1.xms.mp) v(xadc.xarray.xs1.xms.mn) v(xadc.xarray.xs2.xms.mp) v(xadc.xarray.xs2.xms.mn)
-+ v(xadc.xarray.xs3.xms.mp) v(xadc.xarray.xs3.xms.mn) v(xadc.xarray.xs4.xms.mp) v(xadc.xarray.xs4.xms.mn)
-+ v(xadc.xarray.xs5.xms.mp) v(xadc.xarray.xs5.xms.mn) v(xadc.xarray.xs6.xms.mp) v(xadc.xarray.xs6.xms.mn)
-+ v(xadc.xarray.xs7.xms.mp) v(xadc.xarray.xs7.xms.mn) v(xadc.xarray.xs8.xms.mp) v(xadc.xarray.xs8.xms.mn)
-+ v(xadc.xarray.xs9.xms.mp) v(xadc.xarray.xs9.xms.mn) v(xadc.xarray.xs10.xms.mp) v(xadc.xarray.xs10.xms.mn)
-+ v(xadc.xarray.xs11.xms.mp) v(xadc.xarray.xs11.xms.mn) v(xadc.xarray.xs12.xms.mp) v(xadc.xarray.xs12.xms.mn)
-+ v(xadc.xarray.xs13.xms.mp) v(xadc.xarray.xs13.xms.mn) v(xadc.xarray.xs14.xms.mp) v(xadc.xarray.xs14.xms.mn)
-+ v(xadc.xarray.xs15.xms.mp) v(xadc.xarray.xs15.xms.mn)
++ v(xadc.xarray.xs1.xms_mp) v(xadc.xarray.xs1.xms_mn) v(xadc.xarray.xs2.xms_mp) v(xadc.xarray.xs2.xms_mn)
++ v(xadc.xarray.xs3.xms_mp) v(xadc.xarray.xs3.xms_mn) v(xadc.xarray.xs4.xms_mp) v(xadc.xarray.xs4.xms_mn)
++ v(xadc.xarray.xs5.xms_mp) v(xadc.xarray.xs5.xms_mn) v(xadc.xarray.xs6.xms_mp) v(xadc.xarray.xs6.xms_mn)
++ v(xadc.xarray.xs7.xms_mp) v(xadc.xarray.xs7.xms_mn) v(xadc.xarray.xs8.xms_mp) v(xadc.xarray.xs8.xms_mn)
++ v(xadc.xarray.xs9.xms_mp) v(xadc.xarray.xs9.xms_mn) v(xadc.xarray.xs10.xms_mp) v(xadc.xarray.xs10.xms_mn)
++ v(xadc.xarray.xs11.xms_mp) v(xadc.xarray.xs11.xms_mn) v(xadc.xarray.xs12.xms_mp) v(xadc.xarray.xs12.xms_mn)
++ v(xadc.xarray.xs13.xms_mp) v(xadc.xarray.xs13.xms_mn) v(xadc.xarray.xs14.xms_mp) v(xadc.xarray.xs14.xms_mn)
++ v(xadc.xarray.xs15.xms_mp) v(xadc.xarray.xs15.xms_mn)
 tran 5p $&tstop
 write thresholds.raw all
 
