@@ -36,9 +36,12 @@ XM3    na    na    gnd   gnd  sg13_hv_nmos w=2u  l=2u ng=1 as=0.68p ad=0.68p ps=
 XM4    ctl   na    gnd   gnd  sg13_hv_nmos w=2u  l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dominant pole
-* 1.2 pF on ctl: gm1 x gm(Mref) x Rref / (2 pi C) = 30 uS x 3 / 7.5 pF puts
-* the crossing near 12 MHz, a decade under the poles at pg and vr (200 MHz)
-XCc    ctl   gnd   cap_cmim w=28u l=28u
+* 0.6 pF on ctl: gm1 x gm(Mref) x Rref / (2 pi C) = 30 uS x 3 / 3.8 pF puts
+* the crossing near 24 MHz, 8 times under the poles at pg and vr (200 MHz).
+* At power-up the 5 uA a side slews ctl over its 1 V in about 100 ns, which
+* sets the start-up time. With 1.2 pF vbn was still 1.5 mV short 600 ns
+* after the supply ramp began at slow_cold.
+XCc    ctl   gnd   cap_cmim w=20u l=20u
 
 * reference branch
 * Mref turns the amplifier output into the branch current, 50 uA
