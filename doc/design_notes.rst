@@ -409,6 +409,30 @@ blocks, which the converter benches have since replaced.
    more than a tenth of that row's margin, so the start-up margin must be
    restored before the change is made.
 
+5.7 Start-up error of 1.04 % at slow_cold
+   With the converter of note 5.2 the start-up bench at slow_cold read
+   1.04 % in CI, against 0.62 % before. A 2 us run of the same deck showed
+   vbn 1.5 mV under its operating point at 600 ns and settled by 1 us, the
+   same with self-heating off in every HBT, so the slow part was not
+   thermal. The reference amplifier's output ctl slewed its 1 V on the
+   1.2 pF compensation capacitor with 5 uA from 100 to 400 ns, and only
+   then did vr and vbn rise. The capacitor is now 0.6 pF. The start-up
+   error is 0.046 % at slow_cold and 0.0013 % at fast_hot, and the phase
+   margin 55.8 deg at tt, 59.1 deg at slow_cold and 52.5 deg at fast_hot
+   (``signoff sim`` of the startup and bias_loop benches at each corner).
+
+5.8 Offset seed and start-up at fast_hot without an operating point
+   In CI the offset bench lost its operating point in seed 12 at tt, and
+   the start-up bench at fast_hot did not find it within its 8 minutes,
+   both after NaN from the self-heating model in gmin stepping and, in the
+   offset run, vmax warnings from the clock buffer's cascode-base and
+   replica-load resistors. With self-heating switched off in the clock
+   buffer's ten HBTs, the same offset deck found its point by dynamic gmin
+   stepping in 93 s, and the start-up run at fast_hot found it too.
+   Self-heating stays on in the T/H, the ladder's neighbours and every
+   slice, so only the clock buffer's static levels lose their few
+   millivolts of thermal VBE shift.
+
 6 Slice layout
 --------------
 
