@@ -429,9 +429,9 @@ blocks, which the converter benches have since replaced.
    replica-load resistors. With self-heating switched off in the clock
    buffer's ten HBTs, the same offset deck found its point by dynamic gmin
    stepping in 93 s, and the start-up run at fast_hot found it too.
-   Self-heating stays on in the T/H, the ladder's neighbours and every
-   slice, so only the clock buffer's static levels lose their few
-   millivolts of thermal VBE shift.
+   Self-heating stays on in the T/H, the slices and their converters, so
+   only the clock buffer's static levels lose their few millivolts of
+   thermal VBE shift.
 
 6 Slice layout
 --------------
