@@ -337,8 +337,8 @@ blocks, which the converter benches have since replaced.
    followers feed HBT diodes and thick-oxide sinks, the point was found
    with self-heating kept in every HBT: VCE 1.145 V at 85 C and 1.171 V at
    -20 C (``signoff sim signoff/adc.toml stress --corner tt``, schematic
-   slice), and 1.145 V and 1.168 V with the extracted slice. Self-heating
-   stays on in every HBT, so no figure is taken without it.
+   slice), and 1.145 V and 1.168 V with the extracted slice, self-heating
+   kept. Note 5.8 later switches it off in the clock buffer alone.
 
 5.4 Operating point of the thresholds bench at fast_hot, seed 1
    With the converter of note 5.2 and the schematic slice, seed 1 at
@@ -366,7 +366,7 @@ blocks, which the converter benches have since replaced.
    corner for the step control to land on, started at its crossing point
    and lost the operating point. Self-heating off in every HBT cut the th
    bench at tt from 488 to 455 s of CPU and moved hd3 by 0.1 dB, but it
-   stays on (note 5.3).
+   was kept outside the clock buffer (notes 5.3 and 5.8).
 
 5.6 Operating point lost at the hot corner crossings
    In the corner-crossing run (design review, section 3) ngspice found no
