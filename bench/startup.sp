@@ -51,7 +51,9 @@ let isup_op = -i(vsup)
 * ----------------------------------------------------------------------------
 * Ramp and settle
 * ----------------------------------------------------------------------------
-tran 0.5n 600n 0 2n
+* A 2 ns step limit stopped the tt run with a time step too small in a
+* slice's latch steering pair while the tails turned on, so 0.5 ns is used.
+tran 0.5n 600n 0 0.5n
 meas tran vr_end   avg v(xadc.xbias.vr) from=560n to=600n
 meas tran isup_end avg i(vsup)          from=560n to=600n
 
