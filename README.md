@@ -22,53 +22,52 @@ the slave and master latch pairs, so tracking and regeneration currents are size
 
 ## 1 Results
 
-The converter is simulated as a schematic, with junction areas and estimated wire loads.
-The limits are the specification's and are held by `signoff run signoff/adc.toml`.
+The comparator slice is simulated from its drawn and extracted layout in every bench
+that holds a slice. The other blocks are simulated as schematics, with junction areas
+and estimated wire loads. The limits are the specification's and are held by
+`signoff run signoff/adc.toml`. The slice's own configuration, `signoff/slice.toml`,
+adds DRC, LVS and a decision row on the slice alone.
 
 Each figure in the following table is from one run of `.ci/run` on a fresh clone on
-2026-12-21 (`signoff run signoff/adc.toml`, SIGNOFF OPEN, 2129 s on 8 cores), on the
-schematic with no layout yet. Single `signoff sim` runs of each bench at each corner gave
-the same figures.
+2026-12-21 (@CIRUN@). The worst figure is the one nearest its limit, and the margin is
+its distance from that limit.
 
-| Row (figure)                     | Limit         | tt                 | slow_cold          | fast_hot           | Bench      |
-|----------------------------------|---------------|--------------------|--------------------|--------------------|------------|
-| ramp_codes (codes_seen)          | ≥ 16          | 16                 | 16                 | 16                 | ramp       |
-| ramp_monotonic (code_reversals)  | ≤ 0           | 0                  | 0                  | 0                  | ramp       |
-| sine_sndr (sndr_db)              | ≥ 22 dB, tt   | 25.53 dB           | not a row          | not a row          | sine       |
-| power (total_mw)                 | ≤ 90 mW, tt   | 54.97 mW           | not a row          | not a row          | power      |
-| dnl (dnl_lsb), seeds 1 and 2     | ≤ 0.5 LSB     | 0.166, 0.209 LSB   | 0.173, 0.231 LSB   | not measured (1), 0.240 LSB | thresholds |
-| overdrive (wrong_decisions)      | ≤ 0           | 0 (-20, 85 C)      | 0 (-20, 85 C)      | 0 (-20, 85 C)      | overdrive  |
-| latch_swing (latch_swing_mv)     | 250 to 350 mV | 277.1 to 335.3 mV  | 271.2 to 328.7 mV  | 283.1 to 341.6 mV  | overdrive  |
-| offset_sigma (vos_mv), 30 seeds  | ≤ 3 mV        | 2.39 mV            | not a row          | not a row          | offset     |
-| th_hd3 (hd3_dbc)                 | ≤ -30 dBc     | -49.5 dBc          | -48.85 dBc         | -49.4 dBc          | th         |
-| vce_max (vce_max_v), 2.625 V     | ≤ 1.5 V       | 1.171 V at -20 C, not measured at 85 C (1) | 1.178 V at -20 C, 1.137 V at 85 C | 1.167 V at -20 C, 1.152 V at 85 C | stress |
-| bias_phase_margin                | ≥ 45 deg      | 70.5 deg           | 72.7 deg           | 68.1 deg           | bias_loop  |
-| bias_startup (current_error_pct) | ≤ 1 %         | 0.013 %            | 0.62 %             | 0.0023 %           | startup    |
-| overdrive_2g, stretch            | ≤ 0           | 0 (-20, 85 C)      | not measured (2)   | 0 (-20, 85 C)      | overdrive  |
+@TABLE@
 
 Notes to the table:
-1. ngspice loses the operating point of the whole converter here. Gmin stepping meets NaN
-   from the HBT self-heating model, also with the 1 Gohm shunt on every node (design
-   note 4.7).
-2. The logic clock converter does not follow a 250 ps half period at slow_cold.
+1. Seed 1 at fast_hot has no figure, because ngspice loses the operating point of the
+   whole converter there (design note 5.4). Seed 2 gave 0.2106 LSB in a `signoff sim`
+   run of the same design.
+2. The converter delay is the project's own row, held to 250 ps, and is missed.
+3. The stretch row gates nothing. At slow_cold and 2 GHz the converter output does not
+   settle within the half period.
 
 The benches also print design figures that no row holds. They are given in the following
-table, from the `signoff sim` runs.
+table, from the same run.
 
-| Figure                                | tt              | slow_cold       | fast_hot        | Bench      |
-|---------------------------------------|-----------------|-----------------|-----------------|------------|
-| clock edge at the far slice (10-90 %) | 70.4 to 76.2 ps | 82.7 to 90.5 ps | 59.3 to 63.7 ps | overdrive  |
-| slice decision delay at 1.5 GS/s      | 322 to 349 ps   | 424 to 481 ps   | 266 to 281 ps   | overdrive  |
-| vbn ripple                            | 3.3 to 4.1 mV   | 3.4 to 4.2 mV   | 3.9 mV (seed 2) | thresholds |
-| input-referred LSB                    | 25.0 mV         | 23.9 mV         | 26.4 mV         | thresholds |
-| ladder settling spread (rms)          | 0.865 mV        | 1.256 mV        | 0.583 mV        | th         |
-| lowest tail VDS at 2.625 V            | 0.660 V         | 0.651 V         | 0.666 V         | stress     |
-| vcc and dvdd power, logic alone       | 52.0, 2.97, 0.70 mW |             |                 | power      |
+@DESIGN@
 
 Rows and parts that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
 
-## 2 Ports
+## 2 Slice layout
+
+The slice is drawn by `layout/slice.py` from the PDK's PCells and the kit's npn13G2
+cell, and `make plot` renders it (`doc/slice_layout.png`). The preamplifier's input pair
+is placed common centroid over its eight instances with dummies at both ends, and the
+latch pairs and the rppd loads are matched by placement. The figures of the drawn slice
+are given in the following table, from the same CI run (`signoff run signoff/slice.toml`,
+SIGNOFF PASS).
+
+| Figure                                    | Value                   |
+|-------------------------------------------|-------------------------|
+| size                                      | 159.4 × 41.0 µm (6540 µm²) |
+| DRC (kit KLayout deck), LVS (Magic, Netgen) | clean, matched        |
+| slice_decide, alternate ±1/2 LSB at 1.5 GS/s | 0 wrong decisions at tt, slow_cold and fast_hot |
+
+![slice layout](doc/slice_layout.png)
+
+## 3 Ports
 
 The ports of the analog top level `adc_core` and of the logic are given in the
 following table.
@@ -86,7 +85,7 @@ following table.
 | rst_n (logic)   | in        | asynchronous reset, active low                               |
 | code[3:0] (logic) | out     | binary code, two logic-clock cycles after the decision       |
 
-## 3 Building and testing
+## 4 Building and testing
 
 The project needs these tools on the machine: ngspice 45 with XSPICE d_cosim, Icarus
 Verilog, Yosys with read_slang, Python 3 with NumPy, pytest and the KLayout module, the
@@ -106,7 +105,7 @@ Two commands do all the set-up on a fresh machine:
 renders it to `doc/slice_layout.png`. `make crossings` runs the shortest bench of each
 block at the crossings of the specification's ranges, outside CI.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | Folder     | Contents                                                       |
 |------------|----------------------------------------------------------------|
