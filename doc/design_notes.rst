@@ -475,3 +475,24 @@ slice configuration on the extracted layout, unless a note says otherwise.
    the 11.7 kohm load. The loads and the inverters were moved between the
    pair and the right column, and da runs 1.4 um from db. The db wire now
    carries 2.5 fF and the low decision reads 0.079 V at slow_cold.
+
+6.5 Extracted slice slower to simulate than its schematic
+   Magic writes each finger of a multi-finger or multiplied MOS as a device
+   of its own, 36 thick-oxide NMOS a slice in place of six, and the four
+   shorted dummy HBTs of the input pair as devices too. The whole-converter
+   ramp at tt took 16.2 minutes against 13.2 with the schematic. The
+   converter configuration now simulates the extraction with parallel
+   fingers merged back into one device of the summed width and ng equal to
+   the finger count, and the dummies dropped, every parasitic capacitor
+   kept (tools/merge_fingers.py). In the overdrive bench at tt this cut the
+   CPU time from 322 to 293 s and moved the latch swing by at most 0.33 mV
+   and the decision delay by 0.1 ps.
+
+6.6 Master outputs not saved in the thresholds bench
+   With the extracted slice the thresholds bench gave no DNL in CI,
+   because its save list named the masters as xadc.xarray.xs1.xms.mp, the
+   schematic's name. The extracted slice is flat and names that net
+   xms_mp, and the configuration renames a probe only where the slice is
+   instantiated in the deck itself. The bench now saves the extracted
+   names. The offset and overdrive benches, which hold the slice at the top
+   of the deck, keep the schematic's names.
