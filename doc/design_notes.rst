@@ -479,8 +479,8 @@ slice configuration on the extracted layout, unless a note says otherwise.
 6.5 Extracted slice slower to simulate than its schematic
    Magic writes each finger of a multi-finger or multiplied MOS as a device
    of its own, 36 thick-oxide NMOS a slice in place of six, and the four
-   shorted dummy HBTs of the input pair as devices too. The whole-converter
-   ramp at tt took 16.2 minutes against 13.2 with the schematic. The
+   shorted dummy HBTs of the input pair as devices too, which costs
+   simulation time in every bench that holds fifteen slices. The
    converter configuration now simulates the extraction with parallel
    fingers merged back into one device of the summed width and ng equal to
    the finger count, and the dummies dropped, every parasitic capacitor
