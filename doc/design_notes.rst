@@ -431,7 +431,11 @@ blocks, which the converter benches have since replaced.
    stepping in 93 s, and the start-up run at fast_hot found it too.
    Self-heating stays on in the T/H, the slices and their converters, so
    only the clock buffer's static levels lose their few millivolts of
-   thermal VBE shift.
+   thermal VBE shift. With this change the stress run at tt, 2.625 V and
+   85 C, which had found its point with self-heating on everywhere, lost
+   it again in CI with the same NaN, so the vce_max row is open at that
+   corner. Which runs find the operating point moves with every change to
+   the netlist, and none of the changes tried finds it in all of them.
 
 6 Slice layout
 --------------
