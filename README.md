@@ -30,14 +30,32 @@ adds DRC, LVS and a decision row on the slice alone.
 
 Each figure in the following table is from one run of `.ci/run` on a fresh clone on
 2026-12-21 (@CIRUN@). The worst figure is the one nearest its limit, and the margin is
-its distance from that limit.
+its distance from that limit. The last column says how the slice was simulated. The
+converter rows come from the converter bench, which holds the CML-to-CMOS converter
+alone as a schematic and no slice.
 
-@TABLE@
+| Row (figure)                    | Limit          | tt                  | slow_cold           | fast_hot            | Worst, margin                | Slice       |
+|---------------------------------|----------------|---------------------|---------------------|---------------------|------------------------------|-------------|
+| ramp_codes (codes_seen)         | ≥ 16           | 16                  | 16                  | 16                  | 16, 0                        | extracted   |
+| ramp_monotonic (code_reversals) | ≤ 0            | 0                   | 0                   | 0                   | 0, 0                         | extracted   |
+| sine_sndr (sndr_db)             | ≥ 22 dB, tt    | 25.59 dB            | not a row           | not a row           | 25.59 dB, 3.59 dB            | extracted   |
+| power (total_mw)                | ≤ 90 mW, tt    | 59.24 mW            | not a row           | not a row           | 59.24 mW, 30.76 mW           | extracted   |
+| dnl (dnl_lsb), seeds 1 and 2    | ≤ 0.5 LSB      | 0.2117, 0.2045      | 0.2219, 0.1792      | none (1), 0.2106    | 0.2219 LSB slow_cold, 0.278  | extracted   |
+| overdrive (wrong_decisions)     | ≤ 0            | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0, 0                         | extracted   |
+| latch_swing (latch_swing_mv)    | 250 to 350 mV  | 277.1 to 316.5 mV   | 271.2 to 310.5 mV   | 283.1 to 322.2 mV   | 271.2 mV slow_cold, 21.2 mV  | extracted   |
+| offset_sigma (vos_mv), 30 seeds | ≤ 3 mV         | 2.18 mV             | not a row           | not a row           | 2.18 mV, 0.82 mV             | extracted   |
+| th_hd3 (hd3_dbc)                | ≤ -30 dBc      | -48.83 dBc          | -47.74 dBc          | -49.27 dBc          | -47.74 dBc slow_cold, 17.74 dB | extracted |
+| vce_max (vce_max_v), 2.625 V    | ≤ 1.5 V        | 1.169 V at -20 C, none at 85 C (1) | 1.175 V, 1.138 V | 1.166 V, 1.154 V | 1.175 V slow_cold, 0.325 V | extracted |
+| bias_phase_margin               | ≥ 45 deg       | 55.75 deg           | 59.06 deg           | 52.48 deg           | 52.48 deg fast_hot, 7.48 deg | extracted   |
+| bias_startup (current_error_pct)| ≤ 1 %          | 0.0017 %            | 0.048 %             | 0.0002 %            | 0.048 % slow_cold, 0.95 %    | extracted   |
+| converter_stuck, 30 seeds       | ≤ 0            | not a row           | 0                   | 0                   | 0, 0                         | none        |
+| converter_delay (2), 30 seeds   | ≤ 250 ps       | not a row           | 351.3 to 411.7 ps   | 277.5 to 331.5 ps   | 411.7 ps slow_cold, missed   | none        |
+| overdrive_2g, stretch (3)       | ≤ 0            | 0 (-20, 85 C)       | 12 at -20 C, none at 85 C | 0 (-20, 85 C) | printed only                 | extracted   |
 
 Notes to the table:
-1. Seed 1 at fast_hot has no figure, because ngspice loses the operating point of the
-   whole converter there (design note 5.4). Seed 2 gave 0.2106 LSB in a `signoff sim`
-   run of the same design.
+1. ngspice loses the operating point of the whole converter in this run, with NaN from
+   the HBT self-heating model in gmin stepping (design notes 5.4 and 5.8). Both rows
+   stay open.
 2. The converter delay is the project's own row, held to 250 ps, and is missed.
 3. The stretch row gates nothing. At slow_cold and 2 GHz the converter output does not
    settle within the half period.
@@ -45,7 +63,14 @@ Notes to the table:
 The benches also print design figures that no row holds. They are given in the following
 table, from the same run.
 
-@DESIGN@
+| Figure                                | tt               | slow_cold        | fast_hot         | Bench      |
+|---------------------------------------|------------------|------------------|------------------|------------|
+| clock edge at the far slice (10-90 %) | 72.2 to 77.9 ps  | 84.7 to 92.4 ps  | 60.9 to 65.3 ps  | overdrive  |
+| slice decision delay at 1.5 GS/s      | 364.9 to 444.3 ps | 476.6 to 555.0 ps | 298.9 to 381.2 ps | overdrive |
+| vbn ripple                            | 2.00 to 2.63 mV  | 2.11 to 2.74 mV  | 2.54 mV (seed 2) | thresholds |
+| input-referred LSB                    | 25.36 to 26.07 mV | 24.27 to 25.01 mV | 27.35 mV (seed 2) | thresholds |
+| ladder settling spread (rms)          | 1.163 mV         | 1.651 mV         | 0.786 mV         | th         |
+| vcc and dvdd power, logic alone       | 57.93, 1.31, 0.69 mW |              |                  | power      |
 
 Rows and parts that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
