@@ -90,6 +90,26 @@ SIGNOFF PASS).
 | DRC (kit KLayout deck), LVS (Magic, Netgen) | clean, matched        |
 | slice_decide, alternate ±1/2 LSB at 1.5 GS/s | 0 wrong decisions at tt, slow_cold and fast_hot |
 
+The rows that the slice carries are compared with its schematic in the following table.
+The extracted figures are from the CI run, and the schematic ones from `signoff sim
+signoff/adc.toml overdrive --schematic` at each corner on the same design, with no
+estimated wire loads.
+
+| Figure (overdrive bench, -20 and 85 C)  | Corner    | Schematic          | Extracted          |
+|-----------------------------------------|-----------|--------------------|--------------------|
+| wrong decisions at 1.5 GS/s             | every one | 0                  | 0                  |
+| latch swing                             | tt        | 276.7 to 315.6 mV  | 277.1 to 316.5 mV  |
+| latch swing                             | slow_cold | 270.4 to 309.1 mV  | 271.2 to 310.5 mV  |
+| latch swing                             | fast_hot  | 282.8 to 321.7 mV  | 283.1 to 322.2 mV  |
+| decision delay                          | tt        | 334 to 409 ps      | 365 to 444 ps      |
+| decision delay                          | slow_cold | 431 to 508 ps      | 477 to 555 ps      |
+| decision delay                          | fast_hot  | 276 to 357 ps      | 299 to 381 ps      |
+| wrong decisions at 2 GS/s, -20 C        | slow_cold | 0                  | 12                 |
+
+The offset row was not run on the schematic of this design. Before the layout, with
+estimated wire loads and the earlier converter, it gave 2.39 mV sigma over the same 30
+seeds.
+
 ![slice layout](doc/slice_layout.png)
 
 ## 3 Ports
