@@ -107,7 +107,7 @@ estimated wire loads.
 | wrong decisions at 2 GS/s, -20 C        | slow_cold | 0                  | 12                 |
 
 The offset row was not run on the schematic of this design. Before the layout, with
-estimated wire loads and the earlier converter, it gave 2.39 mV sigma over the same 30
+estimated wire loads and the earlier converter, it gave 2.39 mV sigma over 30
 seeds.
 
 ![slice layout](doc/slice_layout.png)
