@@ -437,6 +437,29 @@ blocks, which the converter benches have since replaced.
    corner. Which runs find the operating point moves with every change to
    the netlist, and none of the changes tried finds it in all of them.
 
+   Two CI runs of 2026-12-21 differ only in this change and in the start-up
+   fixes of note 5.7, so the rows that those fixes leave alone show what
+   dropping the clock buffer's self-heating moved. They are given in the
+   following table, as the worst figure of each row over its corners.
+
+   ===========  ==============  ==============  ===============
+   Row          Self-heating    Switched off    Tenth of margin
+   ===========  ==============  ==============  ===============
+   sine_sndr    25.59 dB        25.59 dB        0.36 dB
+   power        59.255 mW       59.240 mW       3.1 mW
+   latch_swing  271.36 mV       271.18 mV       2.1 mV
+   th_hd3       -47.77 dBc      -47.74 dBc      1.8 dB
+   vce_max      1.175 V         1.175 V         0.033 V
+   ramp         16 codes, 0     16 codes, 0     none
+   overdrive    0 wrong         0 wrong         none
+   ===========  ==============  ==============  ===============
+
+   The offset sigma was 2.185 mV over the 29 seeds that ran with
+   self-heating and 2.180 mV over all 30 without. The start-up error at
+   slow_cold, with the old compensation capacitor, moved from 1.040 % to
+   1.046 % (``signoff sim``), against a tenth of the margin that the row
+   has now of 0.095 %. The bias loop was not compared.
+
 6 Slice layout
 --------------
 
