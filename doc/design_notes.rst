@@ -437,9 +437,10 @@ blocks, which the converter benches have since replaced.
    corner. Which runs find the operating point moves with every change to
    the netlist, and none of the changes tried finds it in all of them.
 
-   Two CI runs of 2026-12-21 differ only in this change and in the start-up
-   fixes of note 5.7, so the rows that those fixes leave alone show what
-   dropping the clock buffer's self-heating moved. They are given in the
+   Two CI runs of 2026-12-21 differ in this change, the start-up fixes of
+   note 5.7 and the thresholds bench's save list of note 6.6, so the rows
+   that the other two leave alone show what dropping the clock buffer's
+   self-heating moved. They are given in the
    following table, as the worst figure of each row over its corners.
 
    ===========  ==============  ==============  ===============
