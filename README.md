@@ -29,7 +29,9 @@ and estimated wire loads. The limits are the specification's and are held by
 adds DRC, LVS and a decision row on the slice alone.
 
 Each figure in the following table is from one run of `.ci/run` on a fresh clone on
-2026-12-21 (@CIRUN@). The worst figure is the one nearest its limit, and the margin is
+2026-12-21 (commit c456476, `signoff run` SIGNOFF OPEN for `adc.toml` and SIGNOFF PASS
+for `slice.toml`, 2369 s on 8 cores). An earlier run of commit 2f7db26, whose circuits
+and benches are the same, gave the same figures. The worst figure is the one nearest its limit, and the margin is
 its distance from that limit. The last column says how the slice was simulated. The
 converter rows come from the converter bench, which holds the CML-to-CMOS converter
 alone as a schematic and no slice.
