@@ -486,9 +486,9 @@ slice configuration on the extracted layout, unless a note says otherwise.
    apart. A via pad wider than the output wire left a 0.205 um notch against
    the wire's other leg (M2.b), so that wire is now as wide as the pads. The
    Metal3 pad of each capacitor's via stack sat 0.2 um from the follower's
-   vcc riser (M3.b) and was moved 0.35 um away from it. The TopMetal1 lead
+   vcc riser (M3.b) and was moved 0.35 um away from it. The TopMetal1 strap
    of each top plate overhung the plate by 0.04 um and made a step that the
-   deck reads as too narrow (TM1.a), so the lead is now flush with the plate.
+   deck reads as too narrow (TM1.a), so the strap is now flush with the plate.
 
 6.4 Converter output late at slow_cold
    At slow_cold the converter that is now in the slice takes t through the
