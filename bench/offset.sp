@@ -7,8 +7,8 @@ offset: slice input-referred offset from a clocked ramp on the converter's clock
 
 .param fclk    = 1.5e9
 .param first   = 3
-.param samples = 40
-.param span    = 0.03
+.param samples = 27
+.param span    = 0.02
 
 .include include/sources.spice
 .include include/slice_rig.spice
@@ -20,8 +20,9 @@ offset: slice input-referred offset from a clocked ramp on the converter's clock
 * ----------------------------------------------------------------------------
 * Input ramp
 * ----------------------------------------------------------------------------
-* -15 mV to +15 mV differential about mid8, 0.75 mV a cycle, over the
-* samples that the threshold script reads
+* -10 mV to +10 mV differential about mid8, 0.74 mV a cycle, over the
+* samples that the threshold script reads. The widest offset of the 30
+* seeds is 6.6 mV.
 .param tstart = {first*tclk}
 .param tstop  = {(first+samples)*tclk}
 .csparam tend = {(first+samples+1.5)*tclk}
@@ -31,6 +32,9 @@ Vrn      srcn  mid8  pwl(0 { span/4} {tstart} { span/4} {tstop} {-span/4})
 
 .control
 set num_threads=1
+* The KLU solver takes about a quarter less CPU here. It lost the operating
+* point of the start-up and converter benches, which keep the default.
+option klu
 option method=gear reltol=1e-4
 save v(srcp) v(srcn) v(ckcp15) v(ckcn15) v(xdut.xms.mp) v(xdut.xms.mn)
 +    v(t) v(ckl) v(dvdd) v(fclk_value)

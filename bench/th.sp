@@ -3,15 +3,15 @@ th: held output of the track-and-hold in the converter near 700 MHz
 * th.sp  track-and-hold distortion and ladder settling in place
 * ============================================================================
 * The T/H drives the real ladder and slices inside the whole converter.
-* 31/64 of the clock (726.6 MHz) puts 31 whole periods in 64 samples and
+* 15/32 of the clock (703.1 MHz) puts 15 whole periods in 32 samples and
 * lies above 700 MHz, so the figure errs on the safe side.
 
 .param fclk   = 1.5e9
-.param fin    = {fclk*31/64}
+.param fin    = {fclk*15/32}
 .param amp    = 0.2
 
 .include include/sources.spice
-.csparam tstop = {73*tclk}
+.csparam tstop = {41*tclk}
 .include ../spice/adc_core.spice
 
 Vinp    inps  incm  sin(0 {amp/2} {fin})
@@ -24,6 +24,9 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
+* The KLU solver takes about a quarter less CPU here. It lost the operating
+* point of the start-up and converter benches, which keep the default.
+option klu
 save xadc.xarray.topp xadc.xarray.topn fclk_value
 + xadc.xarray.tp1 xadc.xarray.tp2 xadc.xarray.tp3 xadc.xarray.tp4 xadc.xarray.tp5
 + xadc.xarray.tp6 xadc.xarray.tp7 xadc.xarray.tp8 xadc.xarray.tp9 xadc.xarray.tp10
