@@ -461,6 +461,47 @@ blocks, which the converter benches have since replaced.
    1.046 % (``signoff sim``), against a tenth of the margin that the row
    has now of 0.095 %. The bias loop was not compared.
 
+5.12 Ladder settling spread of 1.65 mV rms at slow_cold
+   Fed at the top alone, each string settled its far taps with a time
+   constant near 150 ps, and the th bench gave a settling spread of
+   1.651 mV rms at slow_cold and 1.163 mV at tt, over the 1 mV budget.
+   Each string is now also fed at tap 8. A second follower per side
+   (Nx=2 at 0.5 mA, the same current density as the Nx=4 ladder follower
+   at 1 mA) takes its base from the same T/H output node and drives a copy
+   of the top strap and of segments 1 to 7, which ends at tap 8 on a sink
+   of its own of 10 units. The copy drops what the string drops from the
+   top to tap 8, so no DC current flows between the two feeds. The feed
+   adds 1.05 mA on vcc at tt (2.6 mW), 0.95 mA at slow_cold and 1.16 mA at
+   fast_hot, from operating points of the T/H, ladder and preamplifiers
+   with and without it.
+
+   The following table gives the th bench before and after the change
+   (``signoff sim signoff/adc.toml th --corner CORNER -j 1``). Every run
+   found its operating point.
+
+   =========  ===============  ==============  ============
+   Corner     Spread before    Spread after    hd3 after
+   =========  ===============  ==============  ============
+   tt         1.163 mV         0.320 mV        -48.01 dBc
+   slow_cold  1.651 mV         0.501 mV        -47.61 dBc
+   fast_hot   0.786 mV         0.219 mV        -48.11 dBc
+   =========  ===============  ==============  ============
+
+   The DC tap levels were taken from a DC sweep of the T/H, ladder and
+   fifteen preamplifiers in track mode. Without mismatch the feed raised
+   the segment drops above tap 8 by 0.02 mV and the top threshold
+   difference by 0.14 mV at every corner, so tap 8 sits 0.14 mV under the
+   string's own level. The segment drop itself is 12.68, 13.03 and
+   13.34 mV at slow_cold, tt and fast_hot against the design value of
+   12.5 mV (25 ohm times 0.5 mA), with or without the feed. With mismatch,
+   the same netlist with the feed joined to tap 8 and with it left open
+   was compared, so both draw the same devices. Over seeds 1 to 3 at tt
+   and seeds 1 and 2 at slow_cold and fast_hot the feed moved the
+   differential tap levels by 1.7 to 4.8 mV, largest below tap 8, which
+   follows tap 8 as a whole. Code widths moved by at most 0.62 mV
+   (0.025 LSB). Most of the shift is the VBE mismatch between the two
+   followers of a side, of which tap 8 takes about half.
+
 6 Slice layout
 --------------
 

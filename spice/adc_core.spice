@@ -37,8 +37,8 @@ Xspine   ckcp0 ckcn0
 * ----------------------------------------------------------------------------
 * Track-and-hold and ladder
 * ----------------------------------------------------------------------------
-Xth      vinp vinn ckcpth ckcnth topp topn vbn vcc gnd track_hold
-Xladder  topp topn
+Xth      vinp vinn ckcpth ckcnth topp topn midp midn vbn vcc gnd track_hold
+Xladder  topp topn midp midn
 + tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
 + tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
 + vbn vcc gnd ladder

@@ -2,7 +2,7 @@
 * ladder.spice  differential rppd reference ladder
 * ============================================================================
 
-.subckt ladder topp topn
+.subckt ladder topp topn midp midn
 + tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
 + tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
 + vbn vcc gnd
@@ -40,6 +40,21 @@ XRp14  tp14  tp15  gnd  rppd w=8u l=0.5u b=0
 * 0.5 mA; drain at the top less 0.175 V, 1.03 V lowest at slow_cold
 XMp    tp15  vbf   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
+* midpoint feed
+* A copy of the strap and of segments 1 to 7 carries its own 0.5 mA sink,
+* so its drop matches the string's from the top to tap 8 and no DC flows
+* between the two feeds. The spread at slow_cold was 1.65 mV rms when the
+* string was fed at the top alone.
+XRpm0  midp  mp0   gnd  rsil w=10u l=0.5u b=0
+XRpm1  mp0   mp1   gnd  rppd w=8u l=0.5u b=0
+XRpm2  mp1   mp2   gnd  rppd w=8u l=0.5u b=0
+XRpm3  mp2   mp3   gnd  rppd w=8u l=0.5u b=0
+XRpm4  mp3   mp4   gnd  rppd w=8u l=0.5u b=0
+XRpm5  mp4   mp5   gnd  rppd w=8u l=0.5u b=0
+XRpm6  mp5   mp6   gnd  rppd w=8u l=0.5u b=0
+XRpm7  mp6   tp8   gnd  rppd w=8u l=0.5u b=0
+XMpm   tp8   vbf   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
 * ----------------------------------------------------------------------------
 * n string
 * ----------------------------------------------------------------------------
@@ -65,6 +80,17 @@ XRn14  tn2   tn1   gnd  rppd w=8u l=0.5u b=0
 
 * sink, 10 units
 XMn    tn1    vbf   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* midpoint feed
+XRnm0  midn  mn0   gnd  rsil w=10u l=0.5u b=0
+XRnm1  mn0   mn1   gnd  rppd w=8u l=0.5u b=0
+XRnm2  mn1   mn2   gnd  rppd w=8u l=0.5u b=0
+XRnm3  mn2   mn3   gnd  rppd w=8u l=0.5u b=0
+XRnm4  mn3   mn4   gnd  rppd w=8u l=0.5u b=0
+XRnm5  mn4   mn5   gnd  rppd w=8u l=0.5u b=0
+XRnm6  mn5   mn6   gnd  rppd w=8u l=0.5u b=0
+XRnm7  mn6   tn8   gnd  rppd w=8u l=0.5u b=0
+XMnm   tn8   vbf   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * ----------------------------------------------------------------------------
 * Sink gate filter

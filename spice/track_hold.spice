@@ -2,7 +2,7 @@
 * track_hold.spice  switched-emitter-follower track-and-hold
 * ============================================================================
 
-.subckt track_hold inp inn ckcp ckcn outp outn vbn vcc gnd
+.subckt track_hold inp inn ckcp ckcn outp outn midp midn vbn vcc gnd
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -147,6 +147,12 @@ XQ18  vcc   restn outn  gnd  npn13G2 Nx=4
 XMt7  outp  vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMt8  outn  vbn   gnd  gnd  sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
+* midpoint followers
+* Half the ladder followers at half their 1 mA, so both VBE match. The level
+* shift to tap 8 and the 0.5 mA sink sit in the ladder.
+XQ19  vcc   restp midp  gnd  npn13G2 Nx=2
+XQ20  vcc   restn midn  gnd  npn13G2 Nx=2
+
 * ----------------------------------------------------------------------------
 * Cascode bias
 * ----------------------------------------------------------------------------
@@ -169,5 +175,7 @@ XCw5  restp gnd   cparasitic c=5f
 XCw6  restn gnd   cparasitic c=5f
 XCw7  outp  gnd   cparasitic c=15f
 XCw8  outn  gnd   cparasitic c=15f
+XCw9  midp  gnd   cparasitic c=15f
+XCw10 midn  gnd   cparasitic c=15f
 
 .ends track_hold

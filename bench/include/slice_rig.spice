@@ -70,10 +70,10 @@ Xclk14   ckcp14 ckcn14 vbn  vcc  0  clock_load
 Rthp     incm  thinp 50
 Rthn     incm  thinn 50
 
-Xth      thinp thinn ckcpth ckcnth topp topn vbn vcc 0 track_hold
+Xth      thinp thinn ckcpth ckcnth topp topn midp midn vbn vcc 0 track_hold
 
 * taps other than 8 carry only their own wiring
-Xladder  topp  topn
+Xladder  topp  topn  midp  midn
 +        tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
 +        tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
 +        vbn vcc 0 ladder
