@@ -497,10 +497,56 @@ blocks, which the converter benches have since replaced.
    the same netlist with the feed joined to tap 8 and with it left open
    was compared, so both draw the same devices. Over seeds 1 to 3 at tt
    and seeds 1 and 2 at slow_cold and fast_hot the feed moved the
-   differential tap levels by 1.7 to 4.8 mV, largest below tap 8, which
-   follows tap 8 as a whole. Code widths moved by at most 0.62 mV
-   (0.025 LSB). Most of the shift is the VBE mismatch between the two
+   differential tap levels by 1.7 to 4.8 mV, largest at and below tap 8,
+   where the string follows tap 8 as a whole. Code widths moved by at
+   most 0.62 mV (0.025 LSB). Most of the shift is the VBE mismatch between the two
    followers of a side, of which tap 8 takes about half.
+
+5.13 Input-referred LSB of 24.3 to 27.4 mV over corners
+   The thresholds bench gave an average threshold step of 24.27 and
+   25.01 mV at slow_cold, 25.36 and 26.07 mV at tt, and 27.35 mV at
+   fast_hot (seed 2) against the specification's 25 mV. Two causes add up.
+   The T/H gain near zero input falls from 1.084 at slow_cold to 1.065 at
+   tt and 1.037 at fast_hot, because the emitter resistance of its two
+   degenerated pairs (Vt/I, with I times R fixed) grows with temperature
+   against their rppd. The stage gains were 0.764, 0.759 and 0.750 for the
+   input pair and 1.434, 1.418 and 1.399 for the output pair, and the
+   followers stayed at 0.995. The segment drop also rises from 12.68 to
+   13.34 mV, so the ladder does not hold I times R as the replica does.
+   The likely cause is the end resistance of the short segments, which the
+   corner models leave fixed while the sheet resistance moves, but it was
+   not separated from the sinks' drain voltage. A DC sweep of the T/H,
+   ladder and preamplifiers in track mode gives an LSB of 23.90, 25.01 and 26.29 mV at slow_cold,
+   tt and fast_hot, and mismatch moves it by several percent (24.86 to
+   26.19 mV at tt over seeds 1 to 3).
+
+   Two attempts made the ladder sinks follow the T/H gain. Each replaced
+   the sinks' copy of vbn with a reference in the ladder: two vbn units
+   into a PMOS diode, a PMOS copy into a sink diode, less the collector
+   current of a delta-VBE pair (2 against 16 instances fed with 100 uA) on
+   an rppd emitter resistor. That current grows with temperature and is
+   set by rppd, so the step falls with temperature and keeps its I times R
+   tracking. The figures in the following table are the DC-sweep LSB.
+
+   =======================================  =========  ========  =========
+   Sink reference                           slow_cold  tt        fast_hot
+   =======================================  =========  ========  =========
+   copy of vbn, as built                    23.90 mV   25.01 mV  26.29 mV
+   72.5 uA less delta-VBE over 5.17 kohm    24.77 mV   25.13 mV  25.23 mV
+   80 uA less delta-VBE over 3.4 kohm       24.34 mV   24.32 mV  23.94 mV
+   =======================================  =========  ========  =========
+
+   The second attempt was aimed at a DC-sweep LSB near 24.3 mV, on the
+   assumption that the bench reads about 3 % above the DC sweep. On the
+   thresholds bench at fast_hot (``signoff sim signoff/adc.toml thresholds
+   --corner fast_hot -j 2``) it gave 23.35 and 24.48 mV for seeds 1 and 2,
+   with a DNL of 0.264 and 0.190 LSB, and both seeds found their operating
+   point. The correction overshoots at fast_hot, because the bench reads
+   less above the DC sweep than assumed. The thresholds bench was not run
+   at slow_cold or tt with it, and the th bench was not run with it, so it
+   was not kept, and the ladder sinks still copy vbn. The input-referred
+   LSB stays open. The next step is a smaller delta-VBE share, sized from
+   the thresholds bench at all three corners.
 
 6 Slice layout
 --------------
