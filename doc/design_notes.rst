@@ -499,8 +499,8 @@ blocks, which the converter benches have since replaced.
    and seeds 1 and 2 at slow_cold and fast_hot the feed moved the
    differential tap levels by 1.7 to 4.8 mV, largest at and below tap 8,
    where the string follows tap 8 as a whole. Code widths moved by at
-   most 0.62 mV (0.025 LSB). Most of the shift is the VBE mismatch between the two
-   followers of a side, of which tap 8 takes about half.
+   most 0.62 mV (0.025 LSB). Most of the shift is the VBE mismatch
+   between the two followers of a side, of which tap 8 takes about half.
 
 5.13 Input-referred LSB of 24.3 to 27.4 mV over corners
    The thresholds bench gave an average threshold step of 24.27 and
@@ -516,9 +516,9 @@ blocks, which the converter benches have since replaced.
    The likely cause is the end resistance of the short segments, which the
    corner models leave fixed while the sheet resistance moves, but it was
    not separated from the sinks' drain voltage. A DC sweep of the T/H,
-   ladder and preamplifiers in track mode gives an LSB of 23.90, 25.01 and 26.29 mV at slow_cold,
-   tt and fast_hot, and mismatch moves it by several percent (24.86 to
-   26.19 mV at tt over seeds 1 to 3).
+   ladder and preamplifiers in track mode gives an LSB of 23.90, 25.01
+   and 26.29 mV at slow_cold, tt and fast_hot, and mismatch moves it by
+   several percent (24.86 to 26.19 mV at tt over seeds 1 to 3).
 
    Two attempts made the ladder sinks follow the T/H gain. Each replaced
    the sinks' copy of vbn with a reference in the ladder: two vbn units
