@@ -548,6 +548,39 @@ blocks, which the converter benches have since replaced.
    LSB stays open. The next step is a smaller delta-VBE share, sized from
    the thresholds bench at all three corners.
 
+5.15 Run time with the KLU solver
+   ngspice spent about a third of a whole-converter run in factoring and
+   solving the matrix with its default Sparse solver. In a 12-cycle cut of
+   the thresholds bench at tt the KLU solver took the analysis from 182 to
+   136 s, with the matrix factor and solve time from 60 to 23 s and the
+   same 2630 time points. A run of ``signoff run signoff/adc.toml -j 4``
+   with KLU on every bench (four runs at a time beside four other ngspice
+   runs) gave the same figures as the CI run of commit 2f7db26 where both
+   had one (sine 25.59 dB, DNL of every seed to the last digit, vce_max
+   1.175 V). With KLU the thresholds bench at fast_hot, seed 1, found its
+   operating point (0.2492 LSB) and so did the stress bench at tt, 85 C
+   and 2.625 V (1.146 V), both lost with Sparse (notes 5.4 and 5.8).
+
+   KLU lost the operating point of the start-up bench at tt and of the
+   converter bench at fast_hot, seed 5, after a singular matrix at a
+   converter follower emitter and NaN from the HBT self-heating model in
+   gmin stepping, and the start-up bench at the fast_hot_low and
+   fast_devices_slow_passives crossings failed the same way. The th bench
+   with its earlier 64-sample record stopped at tt with a time step too
+   small at the clock buffer's input transistor after 25.7 ns, at a 5 ps
+   and at a 10 ps step limit. The ramp, sine, power, thresholds, th,
+   stress, offset and overdrive benches now select KLU in their decks, and
+   the start-up, bias loop and converter benches keep Sparse.
+
+   Two records were shortened where the figure moved by less than a tenth
+   of its margin. The offset ramp spans 20 mV in 27 cycles in place of
+   30 mV in 40, at the same step, because the widest offset of the 30
+   seeds is 6.6 mV. Each seed moved by at most 0.14 mV and the sigma from
+   2.180 to 2.195 mV, against a margin of 0.82 mV. The th bench records
+   32 samples of a 703.1 MHz sine in place of 64 of a 726.6 MHz one. Its
+   third harmonic moved from -47.74 to -48.16 dBc at slow_cold, against a
+   margin near 18 dB.
+
 6 Slice layout
 --------------
 
