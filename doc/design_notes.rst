@@ -461,6 +461,132 @@ blocks, which the converter benches have since replaced.
    1.046 % (``signoff sim``), against a tenth of the margin that the row
    has now of 0.095 %. The bias loop was not compared.
 
+5.9 Converter delay of 351 to 412 ps at slow_cold
+   The converter of note 5.2 missed the 250 ps of the converter_delay row at
+   both of its corners, with 351 to 412 ps at slow_cold and 272 to 331 ps at
+   fast_hot over 30 seeds. Its pair drives 11.7 kohm loads, so the drain
+   that feeds the inverters moves with a time constant near 140 ps, and at
+   fast_hot the first inverter's threshold sits at three quarters of that
+   swing, which made its two edges 160 ps apart.
+
+   The converter now compares the pair's two drain currents on dvdd. Each
+   drain goes into a thin-oxide NMOS diode, which holds it between 0.80 and
+   1.04 V at slow_cold. The db current is mirrored 1:3 to pull the node x
+   down, and the da current is mirrored 1:3 into a PMOS diode and from there
+   1:1.8 to pull x up. x therefore switches where the two currents cross,
+   whatever the level of either, and swings between the rails into one
+   inverter that drives the output. A 0.3-unit bleed on each drain takes the
+   first 15 uA, so the mirrors copy only the current above it. The pair has
+   the kit's shortest thick-oxide length (0.4 um), the tail is 145 uA and
+   each follower sink is two units (88 uA) at slow_cold.
+
+   The attempts are given in the following table. A single figure is the
+   worse edge of the data converter in the converter bench deck of seed 1,
+   with the converter replaced and run directly in ngspice. A range is the
+   bench's own figure, data and clock converters, over the seeds named.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - slow_cold (ps)
+        - fast_hot (ps)
+      * - Loads halved, tail doubled, pair 12 um wide (note 2.5)
+        - 364
+        - 309
+      * - Second inverter 1.5/3 um on the old converter
+        - 422
+        - 356
+      * - Diode loads, mirrored currents, two inverters
+        - 353
+        - 236
+      * - Feedback resistor around the first inverter
+        - 436 to 521
+        - 183 to 192
+      * - Mirrored current into an rppd load on dvdd
+        - 419 to 764
+        - 259 to 689
+      * - HBT pair with folded thick-oxide PMOS cascodes
+        - 307
+        - 300
+      * - Mirrored currents, three inverters
+        - 431
+        - 276
+      * - Mirrored currents, one inverter
+        - 266
+        - 242
+      * - As above, 0.4 um pair, mirrors re-sized, tail and sinks of
+          note 5.2, 10 seeds
+        - 231 to 261
+        -
+      * - Mirrors 0.2 and 0.26 um long, tail 26 um, 10 seeds
+        - 265 to 349
+        -
+      * - Tail 26 um, sinks 1.5 units, bleeds, 30 seeds
+        - 201 to 253
+        -
+
+   Two inverters after x took 93 to 125 ps at slow_cold into a register input
+   and 10 fF even from a 30 ps edge, against 37 to 40 ps for the one inverter
+   now used. With a feedback resistor the first inverter sits near its
+   threshold, where a thin-oxide NMOS carries only 11 uA per um at slow_cold,
+   and its gain fell below one. The folded cascode's source node, loaded by
+   the thick-oxide gate, crossed its mid-swing 68 to 75 ps after the input.
+   Without bleeds the delay was the same (200 to 226 ps over 10 seeds) and the
+   dvdd current at tt was 326 uA against 260 uA.
+
+   The spread comes from the balance between the two current paths. In the
+   worst of the 30 seeds at slow_cold with the 26 um tail, switching off
+   mismatch (mm_ok=0) in the da diode alone took 37 ps off the delay, and in
+   one pair transistor 21 ps. Longer mirrors did not narrow the spread and
+   slowed every edge, so the margin was bought with current instead. Over 10
+   seeds a tail 4 um wider took 10 ps off the worst seed, and half a unit more
+   in each sink 5 ps.
+
+   The following table gives the converter bench over 30 mismatch seeds,
+   from ``signoff sim signoff/adc.toml converter --corner CORNER --samples 30``.
+
+   =========  ===========  ==============
+   Corner     Stuck edges  Delay (ps)
+   =========  ===========  ==============
+   tt         0            170 to 227
+   slow_cold  0            197 to 238
+   fast_hot   0            164 to 226
+   =========  ===========  ==============
+
+   The converter draws more than before. The currents of one converter,
+   averaged over four toggling periods of the data converter in the tt deck
+   of the converter bench, are given in the following table.
+
+   ======  ==========  ==========
+   Rail    Note 5.2    Now
+   ======  ==========  ==========
+   vcc     214 uA      365 uA
+   dvdd    19 uA       311 uA
+   ======  ==========  ==========
+
+   For sixteen converters that is about 12 mW more than before, by hand,
+   against the 90 mW of the power row and the 59 mW it reads now. The power
+   bench was not run.
+
+   In the overdrive bench with the extracted slice (``signoff sim
+   signoff/adc.toml overdrive``, once at slow_cold and once at fast_hot) every
+   decision was right at 1.5 and at 2 GHz, and the latch swing was 271.2 to
+   322.2 mV. At slow_cold the decision delay at 1.5 GHz was 284 ps at -20 C
+   and 326 ps at 85 C, against 485 and 562 ps with the converter of note 5.2.
+   At fast_hot it was 209 and 243 ps, against 299 and 387 ps.
+
+5.10 Spacings in the new converter
+   The first drawing of the converter of note 5.9 broke two rules. The two
+   bleed units stood 1.0 um apart on the tail row, so their thick gate oxide
+   frames fell under the 0.86 um of TGO.e, and the three PMOS stood 0.39 um
+   apart, under the pSD spacing of pSD.b. The bleeds now stand 3.3 um apart
+   and clear of the mirror reference, and the PMOS pitch is 1.7 um. In the
+   same drawing the right column had moved 1.5 um inwards, so the gnd drop
+   of the comparator landed on a drain of the follower sink, which LVS
+   reported as gp and gn on gnd. The column is back at its place, and
+   ``signoff run signoff/slice.toml`` passes DRC and LVS.
+
 6 Slice layout
 --------------
 

@@ -57,8 +57,10 @@ TRACK_FAR    = 2.90
 COLLECTOR_Y = 1.13
 BASE_Y      = -1.14
 
-# first drain stripe of an nmosHV unit (l = 1 um) from the PCell's origin
-DRAIN_X     = 1.53
+# first drain stripe of an nmosHV unit (l = 1 um) from the PCell's origin,
+# and the stripe pitch
+DRAIN_X      = 1.53
+FINGER_PITCH = 1.38
 
 
 class Drawing:
@@ -155,7 +157,7 @@ class Drawing:
 # ----------------------------------------------------------------------------
 def tail_unit(drawing, x, y_row, width, fingers):
     """nmosHV unit under the vbn bar, its channel's top edge at y_row + 5;
-    returns the drain x and the top of the drain's Metal3."""
+    returns the first drain's x and the top of the drains' Metal3."""
     finger = width / fingers
     y = y_row + 5.0 - finger
     stripes, _ = drawing.mos("nmosHV", width, 1.0, x, y, fingers)
@@ -164,11 +166,15 @@ def tail_unit(drawing, x, y_row, width, fingers):
     for stripe in stripes[::2]:
         drawing.box("metal1", stripe - 0.08, y_row - 0.8, stripe + 0.08, y + 0.5)
 
-    drain = stripes[1]
-    drawing.via(drain, y + finger * 0.3, "metal1", "metal3")
-    drawing.via(drain, y + finger * 0.7, "metal1", "metal3")
-    drawing.vwire("metal3", drain, y + finger * 0.3, y + finger * 0.7)
-    return drain, y + finger * 0.7
+    # drains up to Metal3, joined on Metal2 where there are several
+    drains = stripes[1::2]
+    for drain in drains:
+        drawing.via(drain, y + finger * 0.3, "metal1", "metal3")
+        drawing.via(drain, y + finger * 0.7, "metal1", "metal3")
+        drawing.vwire("metal3", drain, y + finger * 0.3, y + finger * 0.7)
+    if len(drains) > 1:
+        drawing.hwire("metal2", drains[0], drains[-1], y + finger * 0.7)
+    return drains[0], y + finger * 0.7
 
 
 # ----------------------------------------------------------------------------
@@ -385,9 +391,9 @@ def draw_latch(drawing, y_po, y_pn):
 # ----------------------------------------------------------------------------
 # CML to CMOS converter
 # ----------------------------------------------------------------------------
-# Each side is a column: follower over diode over its sink unit, with its
+# Each side is a column: follower over diode over its sink units, with its
 # bypass capacitor above. The steering pair with its tail and mirror, then
-# the loads and the inverters, sit between the columns.
+# the current comparator and the output inverter, sit between the columns.
 CONVERTER_X = LATCH_X0 + 9 * PITCH_X + 8.2
 Y_DIODE     = Y_LATCH - PITCH_MIRROR - 0.90
 Y_GATE      = -1.62
@@ -420,8 +426,10 @@ def converter_column(drawing, x, side, y_base_track):
     drawing.vwire("metal3", near, y_diode_top, y_diode_bottom)
     drawing.emitter(x, Y_DIODE)
 
-    # sink unit under the diode
-    _, drain_top = tail_unit(drawing, x - DRAIN_X, Y_TAIL, 10.0, 2)
+    # two sink units in four fingers under the diode, spreading towards the
+    # middle
+    first_drain = x if side > 0 else x - 2 * FINGER_PITCH
+    _, drain_top = tail_unit(drawing, first_drain - DRAIN_X, Y_TAIL, 20.0, 4)
     drawing.vwire("metal3", x, Y_DIODE, drain_top)
 
     # bypass capacitor: top plate to the follower emitter, bottom plate
@@ -445,9 +453,8 @@ def converter_column(drawing, x, side, y_base_track):
 
 def draw_converter(drawing):
     left, centre = CONVERTER_X, CONVERTER_X + 8.5
-    load_x = centre + 6.0
-    inverters = load_x + 3.5
-    right = inverters + 9.5
+    comparator = centre + 4.0
+    right = comparator + 15.0
 
     # slave outputs to the follower bases
     drawing.hwire("metal2", latch_x(9), left, Y_LATCH + TRACK_FAR)
@@ -457,8 +464,8 @@ def draw_converter(drawing):
 
     # steering pair, bulk on s
     pair_y = -5.0
-    stripes_6, _ = drawing.mos("pmosHV", 6.0, 0.45, centre - 2.3, pair_y, 2)
-    stripes_7, _ = drawing.mos("pmosHV", 6.0, 0.45, centre + 0.34, pair_y, 2)
+    stripes_6, _ = drawing.mos("pmosHV", 6.0, 0.4, centre - 2.3, pair_y, 2)
+    stripes_7, _ = drawing.mos("pmosHV", 6.0, 0.4, centre + 0.34, pair_y, 2)
     for stripe in (stripes_6[0], stripes_6[2], stripes_7[0], stripes_7[2]):
         drawing.box("metal1", stripe - 0.08, pair_y - 0.75, stripe + 0.08, pair_y + 0.5)
     drawing.hwire("metal1", centre - 3.9, stripes_7[2], pair_y - 0.6)
@@ -474,8 +481,8 @@ def draw_converter(drawing):
     drawing.hwire("metal2", stripes_7[1], lane_n, Y_GATE)
 
     # tail and its mirror diode, bulk on vcc
-    tail_y, mirror_y = 2.5, 10.5
-    stripes_5, gate_5 = drawing.mos("pmosHV", 20.0, 1.0, centre - 1.53, tail_y, 2)
+    tail_y, mirror_y = 2.5, 15.5
+    stripes_5, gate_5 = drawing.mos("pmosHV", 30.0, 1.0, centre - 1.53, tail_y, 2)
     stripes_4, gate_4 = drawing.mos("pmosHV", 2.0, 1.0, centre + 2.5, mirror_y, 1)
     y_vcc_bar = 1.3
     for stripe in (stripes_5[0], stripes_5[2]):
@@ -499,69 +506,86 @@ def draw_converter(drawing):
     drawing.vwire("metal3", drain, drain_top, mirror_y + 1.0)
     drawing.via(drain, mirror_y + 1.0, "metal1", "metal3")
 
-    # loads and inverters between the pair and the right column, which
-    # keeps the db wire short
-    for x_load, y_pad in ((load_x, Y_DA), (load_x + 1.5, Y_DB)):
-        y_origin = y_pad + 0.28
-        drawing.pcell("rppd", {"w": "0.5u", "l": "21u", "b": "0"}, x_load, y_origin)
-        centre_x = x_load + 0.25
-        drawing.via(centre_x, y_pad)
-        drawing.via(centre_x, y_origin + 21.28, "metal1", "metal3")
-        drawing.vwire("metal3", centre_x, y_origin + 21.28, Y_GND)
-        drawing.via(centre_x, Y_GND, "metal1", "metal3")
-    drawing.hwire("metal2", stripes_6[1], load_x + 0.25, Y_DA)
-    drawing.hwire("metal2", stripes_7[1], inverters + 1.2, Y_DB)
-    draw_inverters(drawing, inverters)
+    # bleeds from vbn up to the drain lines
+    for x_unit, y_line in ((comparator + 1.8, Y_DA), (comparator + 5.1, Y_DB)):
+        drain, drain_top = tail_unit(drawing, x_unit, Y_TAIL, 3.0, 1)
+        drawing.vwire("metal3", drain, drain_top, y_line)
+        drawing.via(drain, y_line, "metal2", "metal3")
+
+    draw_comparator(drawing, comparator, stripes_6[1], stripes_7[1])
     return right
 
 
-def draw_inverters(drawing, x):
+def draw_comparator(drawing, x, x_da, x_db):
+    """Diodes, mirrors and output inverter in one row, the PMOS on the left
+    in their own well; x is the well's left edge."""
     top = -6.0
-    p_second, n_second = x + 3.3, x + 4.9
+    y_link = top + 0.38
 
-    # first inverter db to y, second y to t; PMOS side by side in one well
-    stripes_8, gate_8 = drawing.mos("nmos", 0.5, 0.13, x, top - 0.5)
-    stripes_9, gate_9 = drawing.mos("pmos", 1.5, 0.13, x + 1.6, top - 1.5)
-    stripes_11, gate_11 = drawing.mos("pmos", 1.4, 0.13, p_second, top - 1.4)
-    stripes_10, gate_10 = drawing.mos("nmos", 0.7, 0.13, n_second, top - 0.7)
-    drawing.hwire("metal1", gate_8[0], gate_9[0], gate_8[1], 0.26)
-    drawing.hwire("metal1", gate_11[0], gate_10[0], gate_11[1], 0.26)
+    # PMOS: pm diode, x pull-up, output
+    stripes_13, gate_13 = drawing.mos("pmos", 1.8, 0.13, x + 0.4, top - 1.8)
+    stripes_15, gate_15 = drawing.mos("pmos", 3.2, 0.13, x + 2.1, top - 3.2)
+    stripes_17, gate_17 = drawing.mos("pmos", 2.4, 0.13, x + 3.8, top - 2.4)
 
-    # db in
-    drawing.via(x + 1.2, Y_DB)
-    drawing.vwire("metal1", x + 1.2, Y_DB, gate_8[1])
+    # NMOS: output, db mirror, db diode, da diode, da mirror
+    stripes_16, gate_16 = drawing.mos("nmos", 1.4, 0.13, x + 5.3, top - 1.4)
+    stripes_14, gate_14 = drawing.mos("nmos", 1.5, 0.13, x + 6.5, top - 1.5)
+    stripes_11, gate_11 = drawing.mos("nmos", 0.5, 0.13, x + 7.7, top - 0.5)
+    stripes_10, gate_10 = drawing.mos("nmos", 0.5, 0.13, x + 8.9, top - 0.5)
+    stripes_12, gate_12 = drawing.mos("nmos", 1.5, 0.13, x + 10.1, top - 1.5)
 
-    # y
-    y_wire, x_turn = top - 0.25, p_second + 0.45
-    drawing.via(stripes_8[1], y_wire)
-    drawing.via(stripes_9[1], y_wire)
-    drawing.hwire("metal2", stripes_8[1], x_turn, y_wire)
-    drawing.vwire("metal2", x_turn, y_wire, gate_11[1])
-    drawing.via(x_turn, gate_11[1])
+    # gate pairs and the diode links
+    for first, last in ((gate_13, gate_15), (gate_17, gate_16), (gate_14, gate_11), (gate_10, gate_12)):
+        drawing.hwire("metal1", first[0], last[0], y_link, 0.26)
+    for gate, stripe in ((gate_13, stripes_13[1]), (gate_11, stripes_11[1]), (gate_10, stripes_10[1])):
+        drawing.box("metal1", gate[0] - 0.13, top + 0.25, stripe + 0.08, top + 0.51)
+        drawing.box("metal1", stripe - 0.08, top - 0.3, stripe + 0.08, top + 0.51)
 
-    # t
-    y_out = top - 0.9
-    drawing.via(stripes_11[0], y_out)
-    drawing.via(stripes_10[0], top - 0.35)
-    drawing.hwire("metal2", stripes_11[0], stripes_10[0], y_out, PAD)
-    drawing.vwire("metal2", stripes_10[0], y_out, top - 0.35, PAD)
-    drawing.label("metal2", "t", stripes_10[0], y_out)
+    # da and db from the pair
+    for x_drain, x_pair, y_line in ((stripes_10[1], x_da, Y_DA), (stripes_11[1], x_db, Y_DB)):
+        drawing.hwire("metal2", x_pair, x_drain, y_line)
+        drawing.via(x_drain, y_line)
+        drawing.vwire("metal1", x_drain, y_line, top + 0.38)
 
-    # supplies
-    y_drop = top - 2.9
-    for stripe, bottom in ((stripes_8[0], top - 0.5), (stripes_10[1], top - 0.7)):
-        drawing.box("metal1", stripe - 0.08, y_drop, stripe + 0.08, bottom + 0.2)
-        drawing.via(stripe, y_drop, "metal1", "metal3")
-        drawing.vwire("metal3", stripe, y_drop, Y_GND)
-        drawing.via(stripe, Y_GND, "metal1", "metal3")
-    y_dvdd = top - 2.2
-    for stripe, bottom in ((stripes_9[0], top - 1.5), (stripes_11[1], top - 1.4)):
-        drawing.box("metal1", stripe - 0.08, y_dvdd, stripe + 0.08, bottom + 0.2)
-    drawing.hwire("metal1", stripes_9[0], stripes_11[1], y_dvdd)
-    drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x + 2.2, y_dvdd - 1.6)
-    drawing.vwire("metal1", x + 2.7, y_dvdd, y_dvdd - 1.1)
-    drawing.box("nwell", x + 1.29, y_dvdd - 1.84, p_second + 1.12, top + 0.31)
-    drawing.label("metal1", "dvdd", stripes_9[0], y_dvdd)
+    # x above pm, so the drop from the inverter gates crosses nothing
+    y_x, y_pm = top - 0.4, top - 1.1
+    x_drop = (gate_17[0] + gate_16[0]) / 2
+    drawing.via(stripes_15[1], y_x)
+    drawing.via(stripes_14[1], y_x)
+    drawing.hwire("metal2", stripes_15[1], stripes_14[1], y_x)
+    drawing.via(x_drop, y_link)
+    drawing.vwire("metal2", x_drop, y_link, y_x)
+    drawing.via(stripes_13[1], y_pm)
+    drawing.via(stripes_12[1], y_pm)
+    drawing.hwire("metal2", stripes_13[1], stripes_12[1], y_pm)
+
+    # t, under the NMOS output's source drop
+    y_out = top - 2.0
+    drawing.box("metal1", stripes_16[0] - 0.08, y_out, stripes_16[0] + 0.08, top - 1.2)
+    drawing.hwire("metal1", stripes_17[1], stripes_16[0], y_out)
+    drawing.via(x_drop, y_out)
+    drawing.label("metal2", "t", x_drop, y_out)
+
+    # gnd: NMOS sources on a Metal2 bar, one drop to the rail
+    y_gnd_bar, x_gnd = top - 3.8, stripes_12[1] + 0.3
+    sources = (stripes_16[1], stripes_14[0], stripes_11[0], stripes_10[0], stripes_12[0])
+    for stripe in sources:
+        drawing.box("metal1", stripe - 0.08, y_gnd_bar, stripe + 0.08, top - 0.2)
+        drawing.via(stripe, y_gnd_bar)
+    drawing.hwire("metal2", sources[0], x_gnd, y_gnd_bar)
+    drawing.via(x_gnd, y_gnd_bar, "metal2", "metal3")
+    drawing.vwire("metal3", x_gnd, y_gnd_bar, Y_GND)
+    drawing.via(x_gnd, Y_GND, "metal1", "metal3")
+
+    # dvdd
+    y_dvdd = top - 3.6
+    for stripe in (stripes_13[0], stripes_15[0], stripes_17[0]):
+        drawing.box("metal1", stripe - 0.08, y_dvdd, stripe + 0.08, top - 0.2)
+    drawing.hwire("metal1", stripes_13[0], stripes_17[0], y_dvdd)
+    drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x + 0.9, y_dvdd - 1.6)
+    drawing.vwire("metal1", x + 1.4, y_dvdd, y_dvdd - 1.1)
+    drawing.box("nwell", x, y_dvdd - 1.84, x + 4.95, top + 0.31)
+    drawing.label("metal1", "dvdd", stripes_13[0], y_dvdd)
 
 
 def draw_rails(drawing, left, right, vbn_right):
