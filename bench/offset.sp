@@ -32,8 +32,7 @@ Vrn      srcn  mid8  pwl(0 { span/4} {tstart} { span/4} {tstop} {-span/4})
 
 .control
 set num_threads=1
-* The KLU solver takes about a quarter less CPU here. It lost the operating
-* point of the start-up and converter benches, which keep the default.
+* KLU solver, about a quarter less CPU (design note 5.15)
 option klu
 option method=gear reltol=1e-4
 save v(srcp) v(srcn) v(ckcp15) v(ckcn15) v(xdut.xms.mp) v(xdut.xms.mn)

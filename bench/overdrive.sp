@@ -45,8 +45,7 @@ Vn3      srcn  n3    pulse(0 {-half/2} {3*tclk+tstep} {tmove} {tmove} {tstay} {4
 
 .control
 set num_threads=1
-* The KLU solver takes about a quarter less CPU here. It lost the operating
-* point of the start-up and converter benches, which keep the default.
+* KLU solver, about a quarter less CPU (design note 5.15)
 option klu
 option method=gear reltol=1e-4
 save v(t) v(ckl) v(ckcp15) v(ckcn15) v(xdut.xms.mp) v(xdut.xms.mn) v(xdut.sp) v(xdut.sn)

@@ -24,8 +24,7 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
-* The KLU solver takes about a quarter less CPU here. It lost the operating
-* point of the start-up and converter benches, which keep the default.
+* KLU solver, about a quarter less CPU (design note 5.15)
 option klu
 save code3 code2 code1 code0 ckl dvdd fclk_value
 tran 5p $&tstop

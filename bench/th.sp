@@ -24,8 +24,7 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
-* The KLU solver takes about a quarter less CPU here. It lost the operating
-* point of the start-up and converter benches, which keep the default.
+* KLU solver, about a quarter less CPU (design note 5.15)
 option klu
 save xadc.xarray.topp xadc.xarray.topn fclk_value
 + xadc.xarray.tp1 xadc.xarray.tp2 xadc.xarray.tp3 xadc.xarray.tp4 xadc.xarray.tp5

@@ -26,9 +26,6 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
-* The KLU solver takes about a quarter less CPU here. It lost the operating
-* point of the start-up and converter benches, which keep the default.
-option klu
 
 * The slices are simulated from their extracted layout, whose master nets
 * are named xms_mp and xms_mn.
