@@ -694,9 +694,9 @@ blocks, which the converter benches have since replaced.
    fast_devices_slow_passives crossings failed the same way. The th bench
    with its earlier 64-sample record stopped at tt with a time step too
    small at the clock buffer's input transistor after 25.7 ns, at a 5 ps
-   and at a 10 ps step limit. The ramp, sine, power, thresholds, th,
-   stress, offset and overdrive benches now select KLU in their decks, and
-   the start-up, bias loop and converter benches keep Sparse.
+   and at a 10 ps step limit. The ramp, sine, power, th, stress, offset
+   and overdrive benches now select KLU in their decks. The thresholds,
+   start-up, bias loop and converter benches keep Sparse (note 5.16).
 
    Two records were shortened where the figure moved by less than a tenth
    of its margin. The offset ramp spans 20 mV in 27 cycles in place of
@@ -706,6 +706,34 @@ blocks, which the converter benches have since replaced.
    32 samples of a 703.1 MHz sine in place of 64 of a 726.6 MHz one. Its
    third harmonic moved from -47.74 to -48.16 dBc at slow_cold, against a
    margin near 18 dB.
+
+5.16 Operating point with a gmin of 1e-10 S
+   After the midpoint feed, the thresholds bench at fast_hot, seed 1, lost
+   its operating point again with KLU. Gmin stepping met singular
+   matrices at a latch emitter node and at a converter HBT's thermal node,
+   then NaN from the self-heating model, and dynamic gmin, true gmin and
+   source stepping all failed. The singular matrices come from nodes that
+   only junctions hold, whose conductance at the default gmin of 1e-12 S
+   is too small for the last gmin steps. In a 2-cycle cut of the bench at
+   fast_hot (operating point alone) a gmin of 1e-10 S found the point in
+   both seeds, while 20 steps of true gmin stepping from the start, with
+   the dynamic stepping left out, failed in both. With 1e-10 S the
+   start-up bench at tt with KLU and at the fast_hot_low and
+   fast_devices_slow_passives crossings with Sparse, all of which had
+   failed, completed dynamic gmin stepping. The configurations now set
+   gmin to 1e-10 S, which puts 0.1 nA a volt across each junction. On the
+   same circuit the bias loop's phase margin and the converter bench's
+   delays moved by under 0.01 deg and 0.05 ps at every corner.
+
+   The converter bench with KLU and 1e-10 S still lost seed 16 at tt and
+   seed 5 at fast_hot, with the thermal node of the converter's diode HBT
+   driven to -3e11, so it keeps Sparse. With the new converter of note 5.9
+   the thresholds bench at fast_hot, seed 1, lost its point with KLU again
+   at 1e-10 and at 1e-9 S, and found it with Sparse at 1e-10 S in both
+   seeds, so that bench keeps Sparse too. A run of
+   ``signoff run signoff/adc.toml -j 6`` on the merged design, with KLU on
+   every bench but the converter's, found every other operating point,
+   with the stress bench at tt, 2.625 V and 85 C among them (1.146 V).
 
 6 Slice layout
 --------------
