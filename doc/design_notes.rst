@@ -723,7 +723,7 @@ blocks, which the converter benches have since replaced.
    failed, completed dynamic gmin stepping. The configurations now set
    gmin to 1e-10 S, which puts 0.1 nA a volt across each junction. On the
    same circuit the bias loop's phase margin and the converter bench's
-   delays moved by under 0.01 deg and 0.05 ps at every corner.
+   delays moved by under 0.01 deg and 0.01 ps at every corner.
 
    The converter bench with KLU and 1e-10 S still lost seed 16 at tt and
    seed 5 at fast_hot, with the thermal node of the converter's diode HBT
@@ -731,8 +731,9 @@ blocks, which the converter benches have since replaced.
    the thresholds bench at fast_hot, seed 1, lost its point with KLU again
    at 1e-10 and at 1e-9 S, and found it with Sparse at 1e-10 S in both
    seeds, so that bench keeps Sparse too. A run of
-   ``signoff run signoff/adc.toml -j 6`` on the merged design, with KLU on
-   every bench but the converter's, found every other operating point,
+   ``signoff run signoff/adc.toml -j 6`` on the merged design, with KLU in
+   the benches of note 5.15 and in the thresholds bench, found every other
+   operating point,
    with the stress bench at tt, 2.625 V and 85 C among them (1.146 V).
 
 6 Slice layout
