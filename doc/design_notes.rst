@@ -730,11 +730,11 @@ blocks, which the converter benches have since replaced.
    driven to -3e11, so it keeps Sparse. With the new converter of note 5.9
    the thresholds bench at fast_hot, seed 1, lost its point with KLU again
    at 1e-10 and at 1e-9 S, and found it with Sparse at 1e-10 S in both
-   seeds, so that bench keeps Sparse too. A run of
+   seeds of the 2-cycle cut, so that bench keeps Sparse too. A run of
    ``signoff run signoff/adc.toml -j 6`` on the merged design, with KLU in
    the benches of note 5.15 and in the thresholds bench, found every other
-   operating point,
-   with the stress bench at tt, 2.625 V and 85 C among them (1.146 V).
+   operating point, with the stress bench at tt, 2.625 V and 85 C among
+   them (1.146 V).
 
 6 Slice layout
 --------------
