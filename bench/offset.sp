@@ -7,7 +7,7 @@ offset: slice input-referred offset from a clocked ramp on the converter's clock
 
 .param fclk    = 1.5e9
 .param first   = 3
-.param samples = 27
+.param samples = 14
 .param span    = 0.02
 
 .include include/sources.spice
@@ -20,9 +20,9 @@ offset: slice input-referred offset from a clocked ramp on the converter's clock
 * ----------------------------------------------------------------------------
 * Input ramp
 * ----------------------------------------------------------------------------
-* -10 mV to +10 mV differential about mid8, 0.74 mV a cycle, over the
+* -10 mV to +10 mV differential about mid8, 1.43 mV a cycle, over the
 * samples that the threshold script reads. The widest offset of the 30
-* seeds is 6.6 mV.
+* seeds is 4.9 mV.
 .param tstart = {first*tclk}
 .param tstop  = {(first+samples)*tclk}
 .csparam tend = {(first+samples+1.5)*tclk}

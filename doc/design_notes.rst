@@ -699,10 +699,14 @@ blocks, which the converter benches have since replaced.
    start-up, bias loop and converter benches keep Sparse (note 5.16).
 
    Two records were shortened where the figure moved by less than a tenth
-   of its margin. The offset ramp spans 20 mV in 27 cycles in place of
-   30 mV in 40, at the same step, because the widest offset of the 30
-   seeds is 6.6 mV. Each seed moved by at most 0.14 mV and the sigma from
-   2.180 to 2.195 mV, against a margin of 0.82 mV. The th bench records
+   of its margin. The offset ramp spans 20 mV in 14 cycles in place of
+   30 mV in 40, because the widest offset of the 30 seeds is 4.9 mV. On
+   the earlier design, 27 cycles over 20 mV moved each seed by at most
+   0.14 mV and the sigma from 2.180 to 2.195 mV. With the converter of
+   note 5.9, 14 cycles against 27 moved each seed by at most 0.27 mV and
+   the sigma from 2.023 to 2.030 mV, against a margin near 1 mV
+   (``signoff sim signoff/adc.toml offset --corner tt -j 4``). The th
+   bench records
    32 samples of a 703.1 MHz sine in place of 64 of a 726.6 MHz one. Its
    third harmonic moved from -47.74 to -48.16 dBc at slow_cold, against a
    margin near 18 dB.
