@@ -32,7 +32,7 @@ Vrn      srcn  mid8  pwl(0 { span/4} {tstart} { span/4} {tstop} {-span/4})
 
 .control
 set num_threads=1
-* KLU solver, about a quarter less CPU (design note 5.15)
+* KLU solver, about a quarter less CPU (design note 5.13)
 option klu
 option method=gear reltol=1e-4
 save v(srcp) v(srcn) v(ckcp15) v(ckcn15) v(xdut.xms.mp) v(xdut.xms.mn)

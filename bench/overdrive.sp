@@ -45,7 +45,7 @@ Vn3      srcn  n3    pulse(0 {-half/2} {3*tclk+tstep} {tmove} {tmove} {tstay} {4
 
 .control
 set num_threads=1
-* KLU solver, about a quarter less CPU (design note 5.15)
+* KLU solver, about a quarter less CPU (design note 5.13)
 option klu
 option method=gear reltol=1e-4
 save v(t) v(ckl) v(ckcp15) v(ckcn15) v(xdut.xms.mp) v(xdut.xms.mn) v(xdut.sp) v(xdut.sn)

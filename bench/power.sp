@@ -45,7 +45,7 @@ Cc0     code0  0  10f
 
 .control
 set num_threads=1
-* KLU solver, about a quarter less CPU (design note 5.15)
+* KLU solver, about a quarter less CPU (design note 5.13)
 option klu
 save ckl code0 i(vvcc) i(vdvdd) i(vdlogic)
 tran 5p $&tstop

@@ -24,7 +24,7 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
-* KLU solver, about a quarter less CPU (design note 5.15)
+* KLU solver, about a quarter less CPU (design note 5.13)
 option klu
 save code3 code2 code1 code0 ckl dvdd fclk_value
 tran 5p $&tstop

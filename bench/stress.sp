@@ -24,7 +24,7 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
-* KLU solver, about a quarter less CPU (design note 5.15)
+* KLU solver, about a quarter less CPU (design note 5.13)
 option klu
 tran 5p $&tstop
 write stress.raw

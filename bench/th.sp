@@ -24,7 +24,7 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
-* KLU solver, about a quarter less CPU (design note 5.15)
+* KLU solver, about a quarter less CPU (design note 5.13)
 option klu
 save xadc.xarray.topp xadc.xarray.topn fclk_value
 + xadc.xarray.tp1 xadc.xarray.tp2 xadc.xarray.tp3 xadc.xarray.tp4 xadc.xarray.tp5

@@ -587,7 +587,7 @@ blocks, which the converter benches have since replaced.
    reported as gp and gn on gnd. The column is back at its place, and
    ``signoff run signoff/slice.toml`` passes DRC and LVS.
 
-5.12 Ladder settling spread of 1.65 mV rms at slow_cold
+5.11 Ladder settling spread of 1.65 mV rms at slow_cold
    Fed at the top alone, each string settled its far taps with a time
    constant near 150 ps, and the th bench gave a settling spread of
    1.651 mV rms at slow_cold and 1.163 mV at tt, over the 1 mV budget.
@@ -628,7 +628,7 @@ blocks, which the converter benches have since replaced.
    most 0.62 mV (0.025 LSB). Most of the shift is the VBE mismatch
    between the two followers of a side, of which tap 8 takes about half.
 
-5.13 Input-referred LSB of 24.3 to 27.4 mV over corners
+5.12 Input-referred LSB of 24.3 to 27.4 mV over corners
    The thresholds bench gave an average threshold step of 24.27 and
    25.01 mV at slow_cold, 25.36 and 26.07 mV at tt, and 27.35 mV at
    fast_hot (seed 2) against the specification's 25 mV. Two causes add up.
@@ -674,7 +674,7 @@ blocks, which the converter benches have since replaced.
    LSB stays open. The next step is a smaller delta-VBE share, sized from
    the thresholds bench at all three corners.
 
-5.15 Run time with the KLU solver
+5.13 Run time with the KLU solver
    ngspice spent about a third of a whole-converter run in factoring and
    solving the matrix with its default Sparse solver. In a 12-cycle cut of
    the thresholds bench at tt the KLU solver took the analysis from 182 to
@@ -696,7 +696,7 @@ blocks, which the converter benches have since replaced.
    small at the clock buffer's input transistor after 25.7 ns, at a 5 ps
    and at a 10 ps step limit. The ramp, sine, power, th, stress, offset
    and overdrive benches now select KLU in their decks. The thresholds,
-   start-up, bias loop and converter benches keep Sparse (note 5.16).
+   start-up, bias loop and converter benches keep Sparse (note 5.14).
 
    Two records were shortened where the figure moved by less than a tenth
    of its margin. The offset ramp spans 20 mV in 14 cycles in place of
@@ -711,7 +711,7 @@ blocks, which the converter benches have since replaced.
    third harmonic moved from -47.74 to -48.16 dBc at slow_cold, against a
    margin near 18 dB.
 
-5.16 Operating point with a gmin of 1e-10 S
+5.14 Operating point with a gmin of 1e-10 S
    After the midpoint feed, the thresholds bench at fast_hot, seed 1, lost
    its operating point again with KLU. Gmin stepping met singular
    matrices at a latch emitter node and at a converter HBT's thermal node,
@@ -736,7 +736,7 @@ blocks, which the converter benches have since replaced.
    at 1e-10 and at 1e-9 S, and found it with Sparse at 1e-10 S in both
    seeds of the 2-cycle cut, so that bench keeps Sparse too. A run of
    ``signoff run signoff/adc.toml -j 6`` on the merged design, with KLU in
-   the benches of note 5.15 and in the thresholds bench, found every other
+   the benches of note 5.13 and in the thresholds bench, found every other
    operating point, with the stress bench at tt, 2.625 V and 85 C among
    them (1.146 V).
 

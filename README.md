@@ -29,10 +29,9 @@ and estimated wire loads. The limits are the specification's and are held by
 adds DRC, LVS and a decision row on the slice alone.
 
 Each figure in the following table is from one run of `.ci/run` on a fresh clone on
-2026-12-21 (commit c456476, `signoff run` SIGNOFF OPEN for `adc.toml` and SIGNOFF PASS
-for `slice.toml`, 2369 s on 8 cores). An earlier run of commit 2f7db26, whose circuits
-and benches are the same, gave the same figures. The worst figure is the one nearest its limit, and the margin is
-its distance from that limit. The last column says how the slice was simulated. The
+2026-12-21 (commit 539ed03, `signoff run` SIGNOFF OPEN for `adc.toml` and SIGNOFF PASS
+for `slice.toml`, 2471 s on 8 cores beside two other ngspice runs). The worst figure is
+the one nearest its limit, and the margin is its distance from that limit. The last column says how the slice was simulated. The
 converter rows come from the converter bench, which holds the CML-to-CMOS converter
 alone as a schematic and no slice.
 
@@ -40,39 +39,35 @@ alone as a schematic and no slice.
 |---------------------------------|----------------|---------------------|---------------------|---------------------|------------------------------|-------------|
 | ramp_codes (codes_seen)         | ≥ 16           | 16                  | 16                  | 16                  | 16, 0                        | extracted   |
 | ramp_monotonic (code_reversals) | ≤ 0            | 0                   | 0                   | 0                   | 0, 0                         | extracted   |
-| sine_sndr (sndr_db)             | ≥ 22 dB, tt    | 25.59 dB            | not a row           | not a row           | 25.59 dB, 3.59 dB            | extracted   |
-| power (total_mw)                | ≤ 90 mW, tt    | 59.24 mW            | not a row           | not a row           | 59.24 mW, 30.76 mW           | extracted   |
-| dnl (dnl_lsb), seeds 1 and 2    | ≤ 0.5 LSB      | 0.2117, 0.2045      | 0.2219, 0.1792      | none (1), 0.2106    | 0.2219 LSB slow_cold, 0.278  | extracted   |
+| sine_sndr (sndr_db)             | ≥ 22 dB, tt    | 26.06 dB            | not a row           | not a row           | 26.06 dB, 4.06 dB            | extracted   |
+| power (total_mw)                | ≤ 90 mW, tt    | 73.61 mW            | not a row           | not a row           | 73.61 mW, 16.39 mW           | extracted   |
+| dnl (dnl_lsb), seeds 1 and 2    | ≤ 0.5 LSB      | 0.2824, 0.1883      | 0.2411, 0.1965      | 0.3215, 0.2319      | 0.3215 LSB fast_hot, 0.1785  | extracted   |
 | overdrive (wrong_decisions)     | ≤ 0            | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0, 0                         | extracted   |
-| latch_swing (latch_swing_mv)    | 250 to 350 mV  | 277.1 to 316.5 mV   | 271.2 to 310.5 mV   | 283.1 to 322.2 mV   | 271.2 mV slow_cold, 21.2 mV  | extracted   |
-| offset_sigma (vos_mv), 30 seeds | ≤ 3 mV         | 2.18 mV             | not a row           | not a row           | 2.18 mV, 0.82 mV             | extracted   |
-| th_hd3 (hd3_dbc)                | ≤ -30 dBc      | -48.83 dBc          | -47.74 dBc          | -49.27 dBc          | -47.74 dBc slow_cold, 17.74 dB | extracted |
-| vce_max (vce_max_v), 2.625 V    | ≤ 1.5 V        | 1.169 V at -20 C, none at 85 C (1) | 1.175 V, 1.138 V | 1.166 V, 1.154 V | 1.175 V slow_cold, 0.325 V | extracted |
+| latch_swing (latch_swing_mv)    | 250 to 350 mV  | 277.1 to 316.5 mV   | 271.1 to 310.5 mV   | 283.1 to 322.2 mV   | 271.1 mV slow_cold, 21.1 mV  | extracted   |
+| offset_sigma (vos_mv), 30 seeds | ≤ 3 mV         | 2.03 mV             | not a row           | not a row           | 2.03 mV, 0.97 mV             | extracted   |
+| th_hd3 (hd3_dbc)                | ≤ -30 dBc      | -48.27 dBc          | -47.93 dBc          | -48.31 dBc          | -47.93 dBc slow_cold, 17.93 dB | extracted |
+| vce_max (vce_max_v), 2.625 V    | ≤ 1.5 V        | 1.180 V, 1.146 V    | 1.183 V, 1.138 V    | 1.177 V, 1.154 V    | 1.183 V slow_cold, 0.317 V   | extracted   |
 | bias_phase_margin               | ≥ 45 deg       | 55.75 deg           | 59.06 deg           | 52.48 deg           | 52.48 deg fast_hot, 7.48 deg | extracted   |
-| bias_startup (current_error_pct)| ≤ 1 %          | 0.0017 %            | 0.048 %             | 0.0002 %            | 0.048 % slow_cold, 0.95 %    | extracted   |
+| bias_startup (current_error_pct)| ≤ 1 %          | 0.032 %             | 0.224 %             | 0.0081 %            | 0.224 % slow_cold, 0.78 %    | extracted   |
 | converter_stuck, 30 seeds       | ≤ 0            | not a row           | 0                   | 0                   | 0, 0                         | none        |
-| converter_delay (2), 30 seeds   | ≤ 250 ps       | not a row           | 351.3 to 411.7 ps   | 277.5 to 331.5 ps   | 411.7 ps slow_cold, missed   | none        |
-| overdrive_2g, stretch (3)       | ≤ 0            | 0 (-20, 85 C)       | 12 at -20 C, none at 85 C | 0 (-20, 85 C) | printed only                 | extracted   |
+| converter_delay (1), 30 seeds   | ≤ 250 ps       | not a row           | 197.1 to 238.2 ps   | 164.5 to 226.1 ps   | 238.2 ps slow_cold, 11.8 ps  | none        |
+| overdrive_2g, stretch (2)       | ≤ 0            | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0, printed only              | extracted   |
 
 Notes to the table:
-1. ngspice loses the operating point of the whole converter in this run, with NaN from
-   the HBT self-heating model in gmin stepping (design notes 5.4 and 5.8). Both rows
-   stay open.
-2. The converter delay is the project's own row, held to 250 ps, and is missed.
-3. The stretch row gates nothing. At slow_cold and 2 GHz the converter output does not
-   settle within the half period.
+1. The converter delay is the project's own row, held to 250 ps.
+2. The stretch row gates nothing.
 
-The benches also print design figures that no row holds. They are given in the following
-table, from the same run.
+The vce_max figures are at -20 C and 85 C, and the thresholds figures are for seeds 1
+and 2, in that order. The benches also print design figures that no row holds. They are given in the following table, from the same run.
 
 | Figure                                | tt               | slow_cold        | fast_hot         | Bench      |
 |---------------------------------------|------------------|------------------|------------------|------------|
 | clock edge at the far slice (10-90 %) | 72.2 to 77.9 ps  | 84.7 to 92.4 ps  | 60.9 to 65.3 ps  | overdrive  |
-| slice decision delay at 1.5 GS/s      | 364.9 to 444.3 ps | 476.6 to 555.0 ps | 298.9 to 381.2 ps | overdrive |
-| vbn ripple                            | 2.00 to 2.63 mV  | 2.11 to 2.74 mV  | 2.54 mV (seed 2) | thresholds |
-| input-referred LSB                    | 25.36 to 26.07 mV | 24.27 to 25.01 mV | 27.35 mV (seed 2) | thresholds |
-| ladder settling spread (rms)          | 1.163 mV         | 1.651 mV         | 0.786 mV         | th         |
-| vcc and dvdd power, logic alone       | 57.93, 1.31, 0.69 mW |              |                  | power      |
+| slice decision delay at 1.5 GS/s      | 242.3 to 279.2 ps | 283.7 to 326.0 ps | 209.3 to 243.1 ps | overdrive |
+| vbn ripple                            | 1.68, 2.32 mV    | 1.75, 2.37 mV    | 1.62, 2.25 mV    | thresholds |
+| input-referred LSB                    | 25.43, 25.71 mV  | 24.28, 24.61 mV  | 26.83, 26.91 mV  | thresholds |
+| ladder settling spread (rms)          | 0.341 mV         | 0.521 mV         | 0.237 mV         | th         |
+| vcc and dvdd power, logic alone       | 66.69, 6.93, 0.71 mW |              |                  | power      |
 
 Rows and parts that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
@@ -94,23 +89,21 @@ SIGNOFF PASS).
 
 The rows that the slice carries are compared with its schematic in the following table.
 The extracted figures are from the CI run, and the schematic ones from `signoff sim
-signoff/adc.toml overdrive --schematic` at each corner on the same design, with no
-estimated wire loads.
+signoff/adc.toml overdrive --schematic --corner tt,slow_cold,fast_hot` on commit
+26d2d43, whose circuits are those of the CI run, with no estimated wire loads.
 
 | Figure (overdrive bench, -20 and 85 C)  | Corner    | Schematic          | Extracted          |
 |-----------------------------------------|-----------|--------------------|--------------------|
-| wrong decisions at 1.5 GS/s             | every one | 0                  | 0                  |
+| wrong decisions at 1.5 and 2 GS/s       | every one | 0                  | 0                  |
 | latch swing                             | tt        | 276.7 to 315.6 mV  | 277.1 to 316.5 mV  |
-| latch swing                             | slow_cold | 270.4 to 309.1 mV  | 271.2 to 310.5 mV  |
+| latch swing                             | slow_cold | 270.4 to 309.0 mV  | 271.1 to 310.5 mV  |
 | latch swing                             | fast_hot  | 282.8 to 321.7 mV  | 283.1 to 322.2 mV  |
-| decision delay                          | tt        | 334 to 409 ps      | 365 to 444 ps      |
-| decision delay                          | slow_cold | 431 to 508 ps      | 477 to 555 ps      |
-| decision delay                          | fast_hot  | 276 to 357 ps      | 299 to 381 ps      |
-| wrong decisions at 2 GS/s, -20 C        | slow_cold | 0                  | 12                 |
+| decision delay                          | tt        | 217.1 to 249.6 ps  | 242.3 to 279.2 ps  |
+| decision delay                          | slow_cold | 254.4 to 291.3 ps  | 283.7 to 326.0 ps  |
+| decision delay                          | fast_hot  | 188.1 to 218.2 ps  | 209.3 to 243.1 ps  |
 
 The offset row was not run on the schematic of this design. Before the layout, with
-estimated wire loads and the earlier converter, it gave 2.39 mV sigma over 30
-seeds.
+estimated wire loads and the first converter, it gave 2.39 mV sigma over 30 seeds.
 
 ![slice layout](doc/slice_layout.png)
 
