@@ -670,9 +670,93 @@ blocks, which the converter benches have since replaced.
    point. The correction overshoots at fast_hot, because the bench reads
    less above the DC sweep than assumed. The thresholds bench was not run
    at slow_cold or tt with it, and the th bench was not run with it, so it
-   was not kept, and the ladder sinks still copy vbn. The input-referred
-   LSB stays open. The next step is a smaller delta-VBE share, sized from
-   the thresholds bench at all three corners.
+   was not kept.
+
+   A third attempt was built and run on the thresholds and th benches. It
+   is not in the converter, because the power, stress, bias_loop,
+   start-up, ramp, sine, offset, overdrive and converter benches have not
+   been run with it, and the operating point of the whole converter
+   turned on details of it (below). Four vbn units feed 200 uA into a
+   PMOS diode. One PMOS copy feeds a sink diode of two units, from
+   which the 16-instance side of the delta-VBE pair draws its collector
+   current, and a second copy feeds 100 uA to the 2-instance side. The
+   emitter resistor is 1.7 kohm of rppd, 4 um wide. At tt the copy
+   carries 148 uA, the pair takes 47 uA and each 10-unit sink carries
+   0.52 mA.
+
+   The copy and the resistor were sized on a DC sweep of the whole
+   converter with its clock held high, so that the T/H tracks, reading
+   each threshold where the preamplifier outputs of its slice cross. This
+   sweep gives 23.90, 25.00 and 26.29 mV as built. Run with the bench's
+   mismatch seeds, it read 0.28 to 0.75 mV under the thresholds bench as
+   built, so the first sizing (a 56.8 um copy) was aimed at a flat
+   DC-sweep LSB near 24.5 mV. With the reference in place the bench read
+   0.05 to 0.31 mV under the sweep of the same seed instead, so the gap
+   belongs to the mismatch sample and not to the bench. The reference
+   adds devices ahead of the slices in the netlist, so every slice draws
+   other mismatch for the same seed. The copy was then widened to
+   57.5 um, which raises every sink by 1.7 %, to put the DC sweep, times
+   the mean ratio of bench to sweep over both seeds before and after the
+   change (1.007), on 25 mV at every corner. The DC sweep gives the
+   figures in the following table. The first row has self-heating off in
+   the pair's HBTs, which was not kept, as told below.
+
+   =======================================  =========  ========  =========
+   Sink reference                           slow_cold  tt        fast_hot
+   =======================================  =========  ========  =========
+   147 uA less delta-VBE over 1.7 kohm      24.36 mV   24.51 mV  24.39 mV
+   148 uA less delta-VBE over 1.7 kohm      24.84 mV   25.06 mV  24.98 mV
+   =======================================  =========  ========  =========
+
+   The following table gives the LSB in mV from the thresholds bench
+   (``signoff sim signoff/adc.toml thresholds --corner CORNER -j 2``) for
+   seeds 1 and 2, by the width of the sink copy and whether the pair's
+   HBTs had self-heating.
+
+   ==========================  ============  ============  ===============
+   Ladder sinks                slow_cold     tt            fast_hot
+   ==========================  ============  ============  ===============
+   copy of vbn                 24.27, 25.01  25.36, 26.07  26.74, 27.35
+   56.8 um, no self-heating    23.93, 25.10  not run       no point, 24.81
+   57.5 um, no self-heating    24.39, 25.59  24.62, 25.70  no point, 25.36
+   57.5 um, self-heating on    24.51, 25.65  24.64, 25.72  24.61, 25.39
+   ==========================  ============  ============  ===============
+
+   The DNL was 0.136 to 0.223 LSB in every run that found its operating
+   point, against the specification's 0.5 LSB.
+
+   The operating point is as fragile as notes 5.6 and 5.8 describe. Each
+   loss in the table ended with "Error: Transient op failed, timestep too
+   small" after dynamic gmin stepping (which met NaN from the self-heating
+   model), true gmin stepping and source stepping had failed. The first
+   sizing lost the point in seed 1 at fast_hot while it carried a node set
+   on rpg (1.25 V), which was then dropped. Without the node set its bench
+   decks found the point in both seeds at every corner when run to the
+   operating point alone, but the widened copy lost it again in seed 1 at
+   fast_hot, and node sets on rpg, vbs or both did not help. With
+   self-heating left on in the pair's HBTs that deck found it, and every
+   run of the last row found its operating point. The DC sweep deck, with
+   its clock held, needs the node set on rpg at slow_cold, and only that
+   deck carries it.
+
+   With the third reference the th bench (``signoff sim signoff/adc.toml
+   th --corner CORNER -j 1``) gave HD3 of -47.89 dBc and a settling
+   spread of 0.507 mV at slow_cold, and -48.44 dBc and 0.266 mV at
+   fast_hot, against -47.61 dBc and 0.501 mV, and -48.11 dBc and
+   0.219 mV, in note 5.11. Both runs found their operating point.
+
+   The reference has a mismatch of its own. Over seeds 1 to 30 at tt, a
+   deck of the bias and the ladder alone with the first sizing gave a
+   sink current spread of 1.90 % rms against 1.24 % with the copy of vbn,
+   and 1.61 % against 0.59 % relative to a plain copy of vbn in the same
+   deck. Most of it comes from the 10 % area draw of each HBT of the pair
+   and from the two NMOS diodes. In the same deck the reference draws
+   0.46 mA from vcc at tt (1.2 mW), and the sinks carry what they did
+   before. These runs were made with the configuration's earlier options
+   (gmin of 1e-12 S, KLU in the thresholds bench), before note 5.14.
+
+   The ladder sinks still copy vbn, and the input-referred LSB stays
+   open.
 
 5.13 Run time with the KLU solver
    ngspice spent about a third of a whole-converter run in factoring and
@@ -706,10 +790,9 @@ blocks, which the converter benches have since replaced.
    note 5.9, 14 cycles against 27 moved each seed by at most 0.27 mV and
    the sigma from 2.023 to 2.030 mV, against a margin near 1 mV
    (``signoff sim signoff/adc.toml offset --corner tt -j 4``). The th
-   bench records
-   32 samples of a 703.1 MHz sine in place of 64 of a 726.6 MHz one. Its
-   third harmonic moved from -47.74 to -48.16 dBc at slow_cold, against a
-   margin near 18 dB.
+   bench records 32 samples of a 703.1 MHz sine in place of 64 of a
+   726.6 MHz one. Its third harmonic moved from -47.74 to -48.16 dBc at
+   slow_cold, against a margin near 18 dB.
 
 5.14 Operating point with a gmin of 1e-10 S
    After the midpoint feed, the thresholds bench at fast_hot, seed 1, lost
