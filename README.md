@@ -31,7 +31,9 @@ adds DRC, LVS and a decision row on the slice alone.
 Each figure in the following table is from one run of `.ci/run` on a fresh clone on
 2026-12-21 (commit 539ed03, `signoff run` SIGNOFF OPEN for `adc.toml` and SIGNOFF PASS
 for `slice.toml`, 2471 s on 8 cores beside two other ngspice runs). The worst figure is
-the one nearest its limit, and the margin is its distance from that limit. The last column says how the slice was simulated. The
+the one nearest its limit, and the margin is its distance from that limit. A second run,
+of commit 75a7b0a with the same circuits and benches and nothing else on the machine,
+gave the same figures in 1740 s. The last column says how the slice was simulated. The
 converter rows come from the converter bench, which holds the CML-to-CMOS converter
 alone as a schematic and no slice.
 
