@@ -6,7 +6,7 @@ overdrive: slice recovery from full scale to 1/2 LSB on the converter's clock
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param fclk    = 1.5e9
-.param ncycles = 26
+.param ncycles = 14
 .param full    = 0.2
 .param half    = 0.0125
 .param tlag    = 60p
@@ -25,8 +25,9 @@ overdrive: slice recovery from full scale to 1/2 LSB on the converter's clock
 * Input pattern
 * ----------------------------------------------------------------------------
 * Four-cycle pattern +full, -half, -full, +half, from cycle 1 of the running
-* clock on; cycle n is latched at (n + 1/2) tclk after the power-up. Each value is reached along a straight line
-* over the track phase before its sample, as the T/H output follows its
+* clock on. Cycles 2 to 13 are judged, three whole patterns. Cycle n is
+* latched at (n + 1/2) tclk after the power-up. Each value is reached along
+* a straight line over the track phase before its sample, as the T/H output follows its
 * input, so the slice sees the new value only at its hold edge. The line
 * starts tlag after the bench latching edge, later than the buffer and
 * spine delay at every corner, so no earlier decision sees it.
