@@ -27,10 +27,10 @@ overdrive: slice recovery from full scale to 1/2 LSB on the converter's clock
 * Four-cycle pattern +full, -half, -full, +half, from cycle 1 of the running
 * clock on. Cycles 2 to 13 are judged, three whole patterns. Cycle n is
 * latched at (n + 1/2) tclk after the power-up. Each value is reached along
-* a straight line over the track phase before its sample, as the T/H output follows its
-* input, so the slice sees the new value only at its hold edge. The line
-* starts tlag after the bench latching edge, later than the buffer and
-* spine delay at every corner, so no earlier decision sees it.
+* a straight line over the track phase before its sample, as the T/H output
+* follows its input, so the slice sees the new value only at its hold edge.
+* The line starts tlag after the bench latching edge, later than the buffer
+* and spine delay at every corner, so no earlier decision sees it.
 .param tmove = {tclk/2}
 .param tstay = {tclk - tmove}
 .param tstep = {tclk/2 + tedge/2 + tlag}
