@@ -10,9 +10,9 @@ CELLS    := $(CELL_LIB)/spice/sg13g2_stdcell.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic layout plot sine test pytest signoff crossings clean
+.PHONY: all logic model layout plot sine test pytest signoff crossings clean
 
-all: logic layout sine
+all: logic model layout sine
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -29,6 +29,17 @@ build/logic/adc_logic.json: rtl/adc_logic.sv rtl/synth.tcl
 
 build/logic/adc_logic_gates.spice: build/logic/adc_logic.json tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< $(CELLS) --top adc_logic --include $(CELLS) --output $@
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# The model bench compiles its own image in each run folder; this one is
+# built so that a broken model stops the build.
+model: build/model/adc_model
+
+build/model/adc_model: model/adc_model_tb.sv model/adc_model.sv rtl/adc_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Slice layout
@@ -74,7 +85,7 @@ sine: logic layout
 	@echo "codes, one a cycle:"
 	@tail -n +2 build/signoff/adc.sim.sine/spec/sine/tt/codes.txt | awk '{printf "%d ", $$2} END {print ""}'
 
-test: logic pytest signoff
+test: logic model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,37 @@
+track: T/H gain, bandwidth and ladder thresholds in track mode
+* ============================================================================
+* track.sp  T/H and ladder at DC and small signal, clock held high
+* ============================================================================
+
+.param ckcm  = 1.65
+.param ckamp = 0.125
+
+.include {root}/bench/model/front.spice
+
+* clock held high, so the T/H tracks
+Vckp    ckps   0  {ckcm+ckamp}
+Vckn    ckns   0  {ckcm-ckamp}
+
+* input; the n side mirrors the p side about the common mode
+Vin     inps   incm  dc 0 ac 0.5
+Einn    inns   incm  inps  incm  -1
+
+.control
+set num_threads=1
+save topp topn vinp vinn
++ tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
++ tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
+op
+write track_op.raw all
+
+* The static gain includes the HBTs' self-heating, which the small-signal
+* analysis leaves out, so it comes from a short DC sweep (design notes).
+dc Vin -0.04 0.04 0.005
+let vdiff = v(vinp) - v(vinn)
+let held = v(topp) - v(topn)
+wrdata track_dc.txt vdiff held
+ac dec 20 1e6 100e9
+let held = mag(v(topp) - v(topn))
+wrdata track_ac.txt held
+.endc
+.end
