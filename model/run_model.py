@@ -281,6 +281,9 @@ def main():
     figure("th_hd3_dbc", hd3)
     figure("th_cubic", cubic)
     figure("lsb_mv", (edges[-1] - edges[0]) / (COMPARATORS - 1) * 1e3)
+    used = os.times()
+    print(f"model: {used.user + used.system + used.children_user + used.children_system:.1f} s "
+          "of CPU", file=sys.stderr)
     with open(os.path.join(folder, "edges.txt"), "w") as handle:
         handle.write("comparator ladder_mv model_mv sweep_mv\n")
         for k in range(COMPARATORS):
