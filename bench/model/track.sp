@@ -24,8 +24,10 @@ save topp topn vinp vinn
 op
 write track_op.raw all
 
-* The static gain includes the HBTs' self-heating, which the small-signal
-* analysis leaves out, so it comes from a short DC sweep (design notes).
+* With self-heating in the HBTs the small-signal gain reads 3 % under the
+* slope of a DC sweep, down to 1 mHz, and the two agree once self-heating is
+* off. The gain therefore comes from a short DC sweep, and the AC analysis
+* gives only the pole, which moved by 0.3 % between the two.
 dc Vin -0.04 0.04 0.005
 let vdiff = v(vinp) - v(vinn)
 let held = v(topp) - v(topn)
