@@ -65,6 +65,7 @@ module adc_model (
         while (!$feof(file)) begin
             count = $fscanf(file, "%s %f\n", name, value);
             if (count == 2) begin
+                // Icarus has no case on strings
                 if (name == "gain") begin
                     gain      = value;
                     seen_gain = 1;
@@ -74,15 +75,17 @@ module adc_model (
                 end else if (name == "cubic") begin
                     cubic      = value;
                     seen_cubic = 1;
-                end
-                else if (name == "offset_sigma") offset_sigma = value;
-                else if (name == "offset_seed")  offset_seed  = $rtoi(value);
-                else if (name == "jitter_rms")   jitter_rms   = value;
-                else if (name == "jitter_seed")  jitter_seed  = $rtoi(value);
-                else if (name == "logic_delay")  logic_delay  = value;
-                else if ($sscanf(name, "threshold_%d", k) == 1) begin
-                    if (k < 1 || k > 15)
-                        $fatal(1, "adc_model: %s has no comparator", name);
+                end else if (name == "offset_sigma")
+                    offset_sigma = value;
+                else if (name == "offset_seed")
+                    offset_seed = $rtoi(value);
+                else if (name == "jitter_rms")
+                    jitter_rms = value;
+                else if (name == "jitter_seed")
+                    jitter_seed = $rtoi(value);
+                else if (name == "logic_delay")
+                    logic_delay = value;
+                else if ($sscanf(name, "threshold_%d", k) == 1 && k >= 1 && k <= 15) begin
                     threshold[k]      = value;
                     seen_threshold[k] = 1;
                 end else
@@ -163,6 +166,11 @@ module adc_model (
                ? $dist_normal(jitter_seed, 0, $rtoi(jitter_rms * 1e15 + 0.5)) * 1e-15
                : 0.0;
         level  = level + jitter * (gain * (input_last + slope * span) - level) / tau;
+
+        // A compressive cubic is held at its peak past the turning point,
+        // because the stage saturates there and never folds back.
+        if (cubic < 0.0 && level * level > -1.0 / (3.0 * cubic))
+            level = (level > 0.0 ? 1.0 : -1.0) / $sqrt(-3.0 * cubic);
         held   = level + cubic * level * level * level;
     end
 

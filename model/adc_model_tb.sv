@@ -85,7 +85,7 @@ module adc_model_tb;
                 if (step == 0) clk = 1'b0;
                 if (step == steps / 2) clk = 1'b1;
                 #(period_ps / (2 * steps));
-                t  = (cycle + (step + 0.5) / steps) / fclk;
+                t   = (cycle + (step + 0.5) / steps) / fclk;
                 vin = stimulus_at(t);
                 #(period_ps / (2 * steps));
             end

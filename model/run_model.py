@@ -4,6 +4,7 @@
 # ============================================================================
 """Model bench: T/H and ladder runs, the converter's DC sweep and the model."""
 
+import math
 import os
 import re
 import subprocess
@@ -220,10 +221,17 @@ def read_codes(path):
 
 
 def model_edges(gain, cubic, levels):
-    """Input at which the static model reaches each threshold, by bisection."""
+    """Input at which the static model reaches each threshold, by bisection.
+
+    A compressive cubic turns over at 1/sqrt(-3 cubic), where the model
+    holds its peak, so a threshold above that peak is never reached.
+    """
+    peak = 1.0 if cubic >= 0 else min(1.0, 1 / math.sqrt(-3 * cubic))
     edges = []
-    for level in levels:
-        low, high = -1.0, 1.0
+    for k, level in enumerate(levels, start=1):
+        if abs(level) >= peak + cubic * peak ** 3:
+            raise RecordError(f"threshold {k} lies beyond the T/H's peak output")
+        low, high = -peak / gain, peak / gain
         for _ in range(80):
             middle = (low + high) / 2
             held = gain * middle + cubic * (gain * middle) ** 3

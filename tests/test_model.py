@@ -287,3 +287,48 @@ def test_model_offsets_move_the_edges(tmp_path):
     noisy_edges = model_figures.ramp_edges(second, -0.24, 0.24)
     assert clean_edges == pytest.approx([(k - 8) * 0.025 for k in range(1, 16)], abs=1e-4)
     assert 0.04 < model_figures.edge_error_lsb(noisy_edges, clean_edges) < 0.5
+
+
+def run_sine(tmp_path, extra, pole_hz=1e15):
+    image = compile_model(tmp_path)
+    parameters = tmp_path / "sine_parameters.txt"
+    lines = ["gain 1", f"pole_hz {pole_hz}", "cubic 0"]
+    lines += [f"threshold_{k} {(k - 8) * 0.025}" for k in range(1, 16)]
+    parameters.write_text("\n".join(lines) + "\n" + extra)
+    return run_model.run_model(image, str(tmp_path), "sine", str(parameters),
+                               ["+stimulus=sine", f"+samples={LENGTH}", f"+bin={SIGNAL_BIN}",
+                                "+steps=32"])
+
+
+def test_model_jitter(tmp_path):
+    # 10 ps rms at 700.6 MHz adds 3.9e-5 V^2 to the 5.2e-5 V^2 of quantisation
+    _, codes = run_sine(tmp_path, "jitter_rms 10e-12\njitter_seed 6\n")
+    assert spectrum.sndr_db(codes, SIGNAL_BIN) == pytest.approx(23.4, abs=0.5)
+
+
+def test_model_pole(tmp_path):
+    # a pole at the signal frequency leaves 1/sqrt(2) of the amplitude
+    _, codes = run_sine(tmp_path, "", pole_hz=SIGNAL_BIN / LENGTH * 1.5e9)
+    first = numpy.fft.fft(codes - numpy.mean(codes))[SIGNAL_BIN] * 2 / LENGTH
+    assert abs(first) * 0.025 == pytest.approx(0.2 / math.sqrt(2), rel=0.03)
+
+
+def test_model_gain_and_cubic_set_the_edges(tmp_path):
+    image = compile_model(tmp_path)
+    parameters = tmp_path / "bowed_parameters.txt"
+    lines = ["gain 1.07", "pole_hz 1.2e10", "cubic -3"]
+    lines += [f"threshold_{k} {(k - 8) * 0.026}" for k in range(1, 16)]
+    parameters.write_text("\n".join(lines) + "\n")
+    _, codes = run_model.run_model(image, str(tmp_path), "bowed", str(parameters),
+                                   ["+stimulus=ramp", "+samples=16384", "+steps=2",
+                                    "+from=-0.24", "+to=0.24"])
+    edges = model_figures.ramp_edges(codes, -0.24, 0.24)
+    expected = run_model.model_edges(1.07, -3, [(k - 8) * 0.026 for k in range(1, 16)])
+    assert model_figures.edge_error_lsb(edges, expected) < 0.005
+    # compression widens the end codes
+    assert edges[14] - edges[13] > edges[8] - edges[7] + 0.002
+
+
+def test_threshold_beyond_the_peak_fails():
+    with pytest.raises(RecordError):
+        run_model.model_edges(1.0, -10.0, [-0.2, 0.0, 0.2])

@@ -8,7 +8,7 @@ import math
 import numpy
 
 from records import RecordError
-from spectrum import check_coherent, folded_bin, sndr_db  # noqa: F401
+from spectrum import check_coherent
 from waves import crossings
 
 LSB_V = 0.025
