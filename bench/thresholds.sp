@@ -1,11 +1,16 @@
 thresholds: comparator thresholds of the front end from a clocked ramp
 * ============================================================================
-* thresholds.sp  thresholds and DNL from a 96-cycle ramp
+* thresholds.sp  thresholds and DNL from a 48-cycle ramp
 * ============================================================================
 
+* The ramp rises 10 mV a cycle from -0.24 to +0.24 V differential. The
+* post script reads each comparator's master 5 ps before its latching edge,
+* where it still tracks the input, and interpolates the zero crossing
+* between two cycles (design note 4.11). A denser ramp for a check is
+* --at cycles=96, which the configuration passes on to the post script.
 .param fclk   = 1.5e9
 .param first  = 4
-.param cycles = 96
+.param cycles = 48
 .param vstart = -0.24
 .param vstop  = 0.24
 
@@ -46,5 +51,6 @@ write thresholds.raw all
 meas tran vbn_ripple pp v(xadc.vbn) from=$&tsettle to=$&tstop
 let ripple_mv = vbn_ripple * 1e3
 echo "vbn_ripple_mv = $&ripple_mv"
+rusage time totiter
 .endc
 .end

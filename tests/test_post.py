@@ -2,6 +2,7 @@
 # test_post.py  known answers for the bench post scripts
 # ============================================================================
 import math
+import os
 
 import numpy
 import pytest
@@ -165,12 +166,17 @@ def test_threshold_interpolates_master_output():
     assert thresholds.thresholds_of(table, 1)[0] == pytest.approx(0.0123, abs=1e-9)
 
 
+# The clock at the comparators lags the bench clock by a tenth of a period,
+# as the buffer and spine delay it, so no edge falls on a nominal instant.
+LAG = 0.1
+
+
 def ramp_raw(path, levels, cycles=40, span=0.06, delay=0.0):
-    """Clocked ramp: clock falls at n periods and rises at n + 1/2."""
+    """Clocked ramp: clock falls at n + LAG periods and rises at n + 1/2 + LAG."""
     time = timeline(cycles, per_cycle=400)
     vin = -span + 2 * span * time / time[-1]
-    clock = -numpy.sin(2 * numpy.pi * time / PERIOD)
-    latched = numpy.floor(time / PERIOD - 0.5) + 0.5
+    clock = -numpy.sin(2 * numpy.pi * (time / PERIOD - LAG))
+    latched = numpy.floor(time / PERIOD - 0.5 - LAG) + 0.5 + LAG
     vectors = {"time": time, "v(fclk_value)": numpy.full(len(time), FCLK),
                "v(dvdd)": numpy.full(len(time), 1.2), "v(ckl)": logic_clock(time),
                "v(inp)": 1.5 + vin / 2, "v(inn)": 1.5 - vin / 2,
@@ -188,13 +194,18 @@ THRESHOLD_ARGS = ["--clock", "ckp,ckn", "--input", "inp,inn", "--input-edge", "r
                   "--first", "2", "--samples", "36"]
 
 
+def printed(out, name):
+    """Values printed under a figure name, in order."""
+    return [line.split(" = ")[1] for line in out.splitlines() if line.startswith(name + " = ")]
+
+
 def test_offset_sign(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     ramp_raw(tmp_path / "up.raw", [0.0021])
     ramp_raw(tmp_path / "down.raw", [-0.0021])
     assert thresholds.main(["offset", "up.raw"] + THRESHOLD_ARGS) == 0
     assert thresholds.main(["offset", "down.raw"] + THRESHOLD_ARGS) == 0
-    assert capsys.readouterr().out.split("\n")[:2] == ["vos_mv = 2.1", "vos_mv = -2.1"]
+    assert printed(capsys.readouterr().out, "vos_mv") == ["2.1", "-2.1"]
 
 
 def test_offset_input_edge_matters(tmp_path, monkeypatch, capsys):
@@ -203,7 +214,7 @@ def test_offset_input_edge_matters(tmp_path, monkeypatch, capsys):
     falling = [a if a != "rising" else "falling" for a in THRESHOLD_ARGS]
     assert thresholds.main(["offset", "up.raw"] + falling) == 0
     # half a period earlier the ramp is 1.5 mV lower, and so is the threshold read
-    assert capsys.readouterr().out.strip() == "vos_mv = 0.6"
+    assert printed(capsys.readouterr().out, "vos_mv") == ["0.6"]
 
 
 def test_dnl_known_answer():
@@ -238,30 +249,64 @@ def test_dnl_through_cli(tmp_path, monkeypatch, capsys):
 
 def test_threshold_rejects_flip_without_zero_crossing():
     table = ramp_table([0.0])
+    table["m1"] = [value + 3.0 for value in table["m1"]]
+    with pytest.raises(RecordError, match="does not cross zero"):
+        thresholds.thresholds_of(table, 1)
+    # shifted by 1 V the master crosses zero 25 cycles before the decisions flip
+    table = ramp_table([0.0])
     table["m1"] = [value + 1.0 for value in table["m1"]]
-    with pytest.raises(RecordError, match="do not bracket zero"):
+    with pytest.raises(RecordError, match="25 cycles from the decision flip"):
         thresholds.thresholds_of(table, 1)
 
 
 def test_threshold_metastable_cycle_before_flip():
-    # the last cycle decided 0 reads +4 mV against +200 mV after the flip
+    # the last cycle decided 0 reads +4 mV: it is counted, and the threshold
+    # is the master's zero crossing between it and the cycle before
     table = {"vin": [0.010, 0.015, 0.020], "m1": [-0.2, 0.004, 0.2], "d1": [0.0, 0.0, 1.0]}
-    assert thresholds.thresholds_of(table, 1)[0] == pytest.approx(0.015, abs=1e-12)
+    found = thresholds.comparators_of(table, 1)[0]
+    assert found["threshold"] == pytest.approx(0.010 + 0.005 * 0.2 / 0.204, abs=1e-12)
+    assert found["disagreements"] == 1
 
 
 def test_threshold_metastable_cycle_after_flip():
-    # the first cycle decided 1 reads -4 mV against -200 mV before the flip
-    table = {"vin": [0.010, 0.015, 0.020], "m1": [-0.2, -0.2, -0.004], "d1": [0.0, 0.0, 1.0]}
-    assert thresholds.thresholds_of(table, 1)[0] == pytest.approx(0.020, abs=1e-12)
+    # the first cycle decided 1 reads -4 mV: it is counted, and the threshold
+    # is the master's zero crossing between it and the cycle after
+    table = {"vin": [0.010, 0.015, 0.020, 0.025], "m1": [-0.2, -0.2, -0.004, 0.2],
+             "d1": [0.0, 0.0, 1.0, 1.0]}
+    found = thresholds.comparators_of(table, 1)[0]
+    assert found["threshold"] == pytest.approx(0.020 + 0.005 * 0.004 / 0.204, abs=1e-12)
+    assert found["disagreements"] == 1
 
 
-def test_threshold_rejects_large_reading_against_decision():
-    # +30 mV against +200 mV is beyond the metastable share, in either order
-    table = {"vin": [0.010, 0.015, 0.020], "m1": [-0.2, 0.03, 0.2], "d1": [0.0, 0.0, 1.0]}
-    with pytest.raises(RecordError, match="do not bracket zero"):
-        thresholds.thresholds_of(table, 1)
-    table = {"vin": [0.010, 0.015, 0.020], "m1": [-0.2, -0.2, -0.03], "d1": [0.0, 0.0, 1.0]}
-    with pytest.raises(RecordError, match="do not bracket zero"):
+def test_threshold_large_reading_against_decision_is_counted():
+    # +30 mV against its decision, next to the flip, in either order: the
+    # master's crossing gives the threshold and the cycle is counted
+    table = {"vin": [0.010, 0.015, 0.020, 0.025], "m1": [-0.2, 0.03, 0.2, 0.3],
+             "d1": [0.0, 0.0, 1.0, 1.0]}
+    found = thresholds.comparators_of(table, 1)[0]
+    assert found["threshold"] == pytest.approx(0.010 + 0.005 * 0.2 / 0.23, abs=1e-12)
+    assert found["disagreements"] == 1
+    table = {"vin": [0.010, 0.015, 0.020, 0.025], "m1": [-0.3, -0.2, -0.03, 0.2],
+             "d1": [0.0, 0.0, 1.0, 1.0]}
+    found = thresholds.comparators_of(table, 1)[0]
+    assert found["threshold"] == pytest.approx(0.020 + 0.005 * 0.03 / 0.23, abs=1e-12)
+    assert found["disagreements"] == 1
+
+
+def test_threshold_rejects_crossing_two_cycles_from_flip():
+    # the master crosses zero two cycles before, then two cycles after, the flip
+    vin = [0.005 * n for n in range(8)]
+    decisions = [0.0] * 4 + [1.0] * 4
+    for master, where in (([-0.2, -0.1, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6], "cycle 2, 2 cycles"),
+                          ([-0.6, -0.5, -0.4, -0.3, -0.2, -0.1, 0.1, 0.2], "cycle 6, 2 cycles")):
+        with pytest.raises(RecordError, match=where):
+            thresholds.thresholds_of({"vin": vin, "m1": master, "d1": decisions}, 1)
+
+
+def test_threshold_rejects_second_master_crossing():
+    table = ramp_table([0.0])
+    table["m1"][10] = 0.05
+    with pytest.raises(RecordError, match="crosses zero 3 times"):
         thresholds.thresholds_of(table, 1)
 
 
@@ -288,6 +333,163 @@ def test_threshold_cli_garbled_and_missing(tmp_path, monkeypatch, capsys):
     err = capsys.readouterr().err
     assert "expected" in err and "no binary section" in err
     assert "not found" in err and "node q1 was not saved" in err
+
+
+# A clocked ramp of the whole converter as the thresholds bench records it:
+# the input is held at each falling clock edge, and up to the next rising
+# (latching) edge the master tracks it at GAIN and compresses toward its
+# swing (tanh). After the latching edge the master regenerates to the rail
+# of its decision, and the decision reaches the thermometer line 0.3 of a
+# period later, where the logic clock that follows captures it.
+GAIN = 11.5
+SWING = 0.3
+STEP = 0.010
+RAMP_ARGS = ["--clock", "ckp,ckn", "--input", "inp,inn", "--input-edge", "falling",
+             "--master", "m{k}p,m{k}n", "--decision", "t{k}", "--delay=-5e-12",
+             "--first", "4", "--samples", "48"]
+
+
+def master_reading(vin, level):
+    return SWING * numpy.tanh(GAIN * (numpy.asarray(vin) - level) / SWING)
+
+
+def clocked_ramp_raw(path, levels, flips=None, cycles=48, first=4, span=0.24):
+    """flips: decision threshold of each comparator, where it differs from its level."""
+    flips = flips or {}
+    total = first + cycles + 3
+    time = timeline(total, per_cycle=400)
+    phase = time / PERIOD - LAG
+    clock = -numpy.sin(2 * numpy.pi * phase)
+    vin = numpy.interp(time, [0, first * PERIOD, (first + cycles) * PERIOD, time[-1]],
+                       [-span, -span, span, span])
+    # cycle n holds at (n + LAG) periods and latches at (n + 1/2 + LAG)
+    held_cycle = numpy.floor(phase).astype(int)
+    hold_values = numpy.interp((numpy.arange(total + 1) + LAG) * PERIOD, time, vin)
+    held = hold_values[numpy.clip(held_cycle, 0, total)]
+    latched = numpy.mod(phase, 1.0) >= 0.5
+    vectors = {"time": time, "v(fclk_value)": numpy.full(len(time), FCLK),
+               "v(dvdd)": numpy.full(len(time), 1.2), "v(ckl)": logic_clock(time),
+               "v(inp)": 1.65 + vin / 2, "v(inn)": 1.65 - vin / 2,
+               "v(ckp)": 1.65 + clock / 8, "v(ckn)": 1.65 - clock / 8}
+    # the decision of cycle n shows from n + 0.8 + LAG to n + 1.8 + LAG periods
+    shown_cycle = numpy.clip(numpy.floor(phase - 0.8).astype(int), 0, total)
+    for k, level in enumerate(levels, start=1):
+        decided = hold_values > flips.get(k, level)
+        tracking = master_reading(held, level)
+        rail = numpy.where(decided[numpy.clip(held_cycle, 0, total)], SWING, -SWING)
+        master = numpy.where(latched, rail, tracking)
+        vectors[f"v(m{k}p)"] = 1.2 + master / 2
+        vectors[f"v(m{k}n)"] = 1.2 - master / 2
+        vectors[f"v(t{k})"] = numpy.where(decided[shown_cycle], 1.2, 0.0)
+    return write_raw(path, vectors)
+
+
+def ramp_vin(n, first=4, cycles=48, span=0.24):
+    """Input held in cycle n of the record (n from 0)."""
+    return -span + 2 * span * (n + LAG) / cycles
+
+
+def test_tanh_master_threshold_between_ramp_steps(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # a quarter of a step past the cycle before: the bracket's midpoint is
+    # 2.5 mV off, twice the fraction 2.5 mV off, its sign 5 mV off
+    level = ramp_vin(25) + STEP / 4
+    tolerance = 0.05 * 0.025
+    low, high = master_reading([ramp_vin(25), ramp_vin(26)], level)
+    for wrong in (ramp_vin(25) + STEP / 2,
+                  ramp_vin(25) + 2 * STEP * (0 - low) / (high - low),
+                  ramp_vin(25) - STEP * (0 - low) / (high - low)):
+        assert abs(wrong - level) > tolerance
+    clocked_ramp_raw(tmp_path / "one.raw", [level])
+    assert thresholds.main(["offset", "one.raw", "--output", "one.txt"] + RAMP_ARGS) == 0
+    out = capsys.readouterr().out
+    assert abs(float(printed(out, "vos_mv")[0]) * 1e-3 - level) < tolerance
+    assert printed(out, "master_disagreements") == ["0"]
+    table = read_table(str(tmp_path / "one.txt"))
+    assert table["gain"][0] == pytest.approx(GAIN, rel=0.15)
+
+
+def test_tanh_master_fifteen_thresholds_and_resolution(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # 25 mV apart, each at another place between two ramp steps, code 8 0.3 LSB wide
+    levels = [(k - 8) * 0.025 + 0.0007 * k for k in range(1, 16)]
+    levels[7] += 0.0075
+    clocked_ramp_raw(tmp_path / "ramp.raw", levels)
+    assert thresholds.main(["dnl", "ramp.raw", "--output", "levels.txt"] + RAMP_ARGS) == 0
+    out = capsys.readouterr().out
+    found = read_table(str(tmp_path / "levels.txt"))["threshold_mv"]
+    lsb = (levels[-1] - levels[0]) / 14
+    for level, value in zip(levels, found):
+        assert abs(value * 1e-3 - level) < 0.05 * lsb
+    assert float(printed(out, "dnl_lsb")[0]) == pytest.approx(thresholds.dnl(levels), abs=0.05)
+    assert float(printed(out, "lsb_mv")[0]) == pytest.approx(lsb * 1e3, abs=0.05)
+    resolution = float(printed(out, "resolution_lsb")[0])
+    assert 0 < resolution < 0.05
+    assert printed(out, "master_disagreements") == ["0"]
+
+
+def test_master_read_after_the_edge_loses_the_threshold(tmp_path, monkeypatch, capsys):
+    # 40 ps after the latching edge the master is at its rail, so the
+    # threshold falls to the middle of its bracket; 5 ps before it is exact
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    level = ramp_vin(25) + STEP / 4
+    clocked_ramp_raw(tmp_path / "one.raw", [level])
+    late = [a if a != "--delay=-5e-12" else "--delay=40e-12" for a in RAMP_ARGS]
+    assert thresholds.main(["offset", "one.raw"] + late) == 0
+    assert float(printed(capsys.readouterr().out, "vos_mv")[0]) * 1e-3 == pytest.approx(
+        ramp_vin(25) + STEP / 2, abs=1e-5)
+
+
+def test_master_sample_must_stay_in_its_cycle(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    clocked_ramp_raw(tmp_path / "one.raw", [ramp_vin(25) + STEP / 4])
+    early = [a if a != "--delay=-5e-12" else "--delay=-400e-12" for a in RAMP_ARGS]
+    assert thresholds.main(["offset", "one.raw"] + early) == 1
+    assert "outside its cycle" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cycle", [25, 26])
+def test_master_against_its_decision_is_counted(tmp_path, monkeypatch, capsys, cycle):
+    # The master reads +1.15 mV (cycle 25, decided 0) or -1.15 mV (cycle 26,
+    # decided 1) against its decision, and the threshold is the master's.
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    offset = 0.0001
+    level = ramp_vin(cycle) - offset if cycle == 25 else ramp_vin(cycle) + offset
+    flip = ramp_vin(25) + STEP / 2
+    clocked_ramp_raw(tmp_path / "one.raw", [level], flips={1: flip})
+    assert thresholds.main(["offset", "one.raw", "--output", "one.txt"] + RAMP_ARGS) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "master_disagreements") == ["1"]
+    assert abs(float(printed(out, "vos_mv")[0]) * 1e-3 - level) < 0.05 * 0.025
+    table = read_table(str(tmp_path / "one.txt"))
+    assert table["flip"][0] == 26 and table["crossing"][0] == (25 if cycle == 25 else 27)
+
+
+@pytest.mark.parametrize("flip_cycle", [23.5, 27.5])
+def test_crossing_two_cycles_from_flip_is_an_error(tmp_path, monkeypatch, capsys, flip_cycle):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    level = ramp_vin(25) + STEP / 4
+    flip = ramp_vin(flip_cycle)
+    clocked_ramp_raw(tmp_path / "one.raw", [level], flips={1: flip})
+    assert thresholds.main(["offset", "one.raw"] + RAMP_ARGS) == 1
+    assert "2 cycles from the decision flip" in capsys.readouterr().err
+
+
+def test_clocked_ramp_missing_and_garbled(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path = clocked_ramp_raw(tmp_path / "ramp.raw", [ramp_vin(25) + STEP / 4])
+    data = open(path, "rb").read()
+    (tmp_path / "cut.raw").write_bytes(data[:len(data) // 2])
+    assert thresholds.main(["offset", "cut.raw"] + RAMP_ARGS) == 1
+    assert thresholds.main(["offset", "absent.raw"] + RAMP_ARGS) == 1
+    # a master node that was not saved, and a record too short for its cycles
+    wrong = [a if a != "m{k}p,m{k}n" else "x{k}p,m{k}n" for a in RAMP_ARGS]
+    assert thresholds.main(["offset", "ramp.raw"] + wrong) == 1
+    long = [a if a != "48" else "60" for a in RAMP_ARGS]
+    assert thresholds.main(["offset", "ramp.raw"] + long) == 1
+    err = capsys.readouterr().err
+    assert "expected" in err and "not found" in err
+    assert "node x1p was not saved" in err and "edge after" in err
 
 
 def test_read_table_rejects_garbled(tmp_path):
@@ -336,3 +538,34 @@ def test_spread_cli(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.strip() == "settle_spread_mv = 2"
     assert spread.main(["th.raw", "--top", "topp,topn", "--tap", "tq{k},tn{k}", "--taps", "2",
                         "--first", "2", "--samples", "16", "--offset", "0.5"]) == 1
+
+
+def test_configuration_post_lines_parse():
+    # argparse takes '--delay -5e-12' for an option, so the configuration
+    # writes '--delay=-5e-12'. The thresholds line reads its cycle count from
+    # SIGNOFF_CYCLES (--at cycles=96) or else the deck's own default.
+    import re
+    import shlex
+    import tomllib
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "signoff", "adc.toml"), "rb") as handle:
+        posts = {bench["name"]: bench["post"] for bench in tomllib.load(handle)["bench"]
+                 if "thresholds.py" in bench.get("post", "")}
+    assert sorted(posts) == ["offset", "thresholds"]
+    parsed = {}
+    for name, line in posts.items():
+        line = re.sub(r"\$\{SIGNOFF_CYCLES:-(\d+)\}", r"\1", line)
+        words = shlex.split(line)
+        parsed[name] = thresholds.arguments().parse_args(
+            words[words.index("bench/post/thresholds.py") + 1:])
+    assert parsed["thresholds"].delay == pytest.approx(-5e-12)
+    with open(os.path.join(root, "bench", "thresholds.sp")) as handle:
+        deck = re.search(r"(?m)^\.param cycles *= *(\d+)", handle.read())
+    assert parsed["thresholds"].samples == int(deck[1]) == 48
+    assert thresholds.arguments().parse_args(
+        ["dnl", "x.raw", "--clock", "a", "--input", "b", "--input-edge", "falling", "--master", "m",
+         "--decision", "d", "--delay=-5e-12", "--first", "4", "--samples", "96.0"]).samples == 96
+    with pytest.raises(SystemExit):
+        thresholds.arguments().parse_args(
+            ["dnl", "x.raw", "--clock", "a", "--input", "b", "--input-edge", "falling",
+             "--master", "m", "--decision", "d", "--delay=0", "--first", "4", "--samples", "9.5"])

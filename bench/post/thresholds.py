@@ -2,14 +2,25 @@
 # ============================================================================
 # thresholds.py  comparator thresholds from a clocked ramp
 # ============================================================================
-"""Thresholds, DNL and offset from the master latch output early in regeneration.
+"""Thresholds, DNL and offset from the master latch output just before it latches.
 
 For each comparator the ramp gives, once a cycle, the input (vin), the
-master's differential output at a fixed instant early in regeneration (mK)
-and the comparator's decision (dK, 0 or 1). The threshold is the input at
-which mK crosses zero, interpolated between the two cycles on either side
-of the decision flip, so it contains the offset of every stage up to the
-latch.
+master's differential output at a fixed instant about its latching edge
+(mK) and the comparator's decision (dK, 0 or 1). Read a few picoseconds
+before the edge, the master still tracks its input, so the threshold is the
+input at which mK crosses zero, interpolated between the two cycles whose
+readings bracket zero. It contains the offsets of the preamplifier and the
+master gain pair, but not that of the master latch pair, which acts only
+after the edge. The master may cross zero one cycle before or after the
+decision flip, where the latch resolved a small reading the other way;
+such a cycle is counted as a disagreement. A crossing further from the
+flip, or a second crossing, is an error.
+
+The resolution of each threshold is the largest distance between the
+linear interpolation and the zero of a higher-order polynomial through
+the bracket and its neighbouring cycles: the cubic through two cycles on
+either side, and the quadratics through the bracket and one neighbour on
+either side.
 """
 
 import argparse
@@ -37,27 +48,74 @@ def decision_flip(decisions):
     return flips[0]
 
 
-# A cycle whose input lies inside the latch's metastable window can still
-# read a small master output of the wrong sign at the sampling instant and
-# then decide the other way. Such a reading, under this share of the other
-# cycle's, counts as zero, so the threshold is that cycle's input. A larger
-# one is an error.
-METASTABLE_SHARE = 0.1
+def master_crossing(master, flip):
+    """Index j of the zero crossing of the master between cycles j-1 and j.
+
+    The master must cross zero once, rising, no more than one cycle from
+    the decision flip.
+    """
+    signs = [value >= 0 for value in master]
+    changes = [index for index in range(1, len(signs)) if signs[index] != signs[index - 1]]
+    if not changes:
+        raise RecordError("master output does not cross zero")
+    if len(changes) > 1:
+        raise RecordError(f"master output crosses zero {len(changes)} times, at cycles "
+                          + ", ".join(str(index) for index in changes))
+    crossing = changes[0]
+    if not signs[crossing]:
+        raise RecordError(f"master output falls through zero at cycle {crossing}")
+    if abs(crossing - flip) > 1:
+        raise RecordError(f"master output crosses zero at cycle {crossing}, "
+                          f"{abs(crossing - flip)} cycles from the decision flip at {flip}")
+    return crossing
+
+
+def disagreements(master, decisions):
+    """Cycles whose master reading's sign disagrees with the decision."""
+    return sum(1 for value, bit in zip(master, decisions) if (value >= 0) != (bit == 1.0))
+
+
+def zero_of(x, y):
+    """Zero of the linear interpolation between two points of opposite sign."""
+    return x[0] + (x[1] - x[0]) * (0 - y[0]) / (y[1] - y[0])
+
+
+def fit_zero(x, y, low, high, guess):
+    """Zero between low and high of the polynomial through the points, nearest guess."""
+    span = high - low
+    scaled = (numpy.asarray(x, dtype=float) - low) / span
+    coefficients = numpy.polyfit(scaled, numpy.asarray(y, dtype=float), len(x) - 1)
+    roots = numpy.roots(coefficients)
+    roots = roots[numpy.abs(roots.imag) < 1e-9].real
+    inside = roots[(roots >= 0) & (roots <= 1)]
+    if inside.size == 0:
+        raise RecordError("no zero of the higher-order fit inside the bracket")
+    zeros = low + inside * span
+    return float(zeros[numpy.argmin(numpy.abs(zeros - guess))])
 
 
 def threshold(vin, master, decisions):
-    after = decision_flip(decisions)
-    before = after - 1
-    low, high = master[before], master[after]
-    if 0 <= low < METASTABLE_SHARE * high:
-        low = 0.0
-    if METASTABLE_SHARE * low < high <= 0:
-        high = 0.0
-    if not (low < 0 < high or (low == 0) != (high == 0)):
-        raise RecordError(
-            f"master output {master[before]:.4g} V and {master[after]:.4g} V around the "
-            "decision flip do not bracket zero")
-    return vin[before] + (vin[after] - vin[before]) * (0 - low) / (high - low)
+    """Threshold (V), its resolution (V), master gain and disagreements of one comparator.
+
+    The resolution is the largest distance from the linear interpolation to
+    the zero of a higher-order fit through neighbouring cycles.
+    """
+    if len(master) != len(decisions) or len(vin) != len(decisions):
+        raise RecordError("input, master and decision records differ in length")
+    flip = decision_flip(decisions)
+    j = master_crossing(master, flip)
+    level = zero_of(vin[j - 1:j + 1], master[j - 1:j + 1])
+    fits = []
+    for first, last in ((j - 2, j + 2), (j - 2, j + 1), (j - 1, j + 2)):
+        if first >= 0 and last <= len(vin):
+            fits.append(fit_zero(vin[first:last], master[first:last], vin[j - 1], vin[j], level))
+    if not fits:
+        raise RecordError(f"no cycle beside the bracket at cycles {j - 1} and {j} "
+                          "for a higher-order fit")
+    resolution = max(abs(value - level) for value in fits)
+    gain = (master[j] - master[j - 1]) / (vin[j] - vin[j - 1])
+    return {"threshold": level, "resolution": resolution, "gain": gain,
+            "disagreements": disagreements(master, decisions), "crossing": j, "flip": flip}
 
 
 def dnl(thresholds):
@@ -71,9 +129,20 @@ def dnl(thresholds):
     return max(abs(width / mean - 1) for width in widths)
 
 
-def thresholds_of(table, count):
+def comparators_of(table, count):
+    """threshold() of each comparator; an error names the comparator."""
     vin = table["vin"]
-    return [threshold(vin, table[f"m{k}"], table[f"d{k}"]) for k in range(1, count + 1)]
+    found = []
+    for k in range(1, count + 1):
+        try:
+            found.append(threshold(vin, table[f"m{k}"], table[f"d{k}"]))
+        except RecordError as error:
+            raise RecordError(f"comparator {k}: {error}") from None
+    return found
+
+
+def thresholds_of(table, count):
+    return [found["threshold"] for found in comparators_of(table, count)]
 
 
 def sample_ramp(vectors, args, count):
@@ -86,6 +155,18 @@ def sample_ramp(vectors, args, count):
     nominal = cycle_instants(period, args.first, args.samples, 0.0)
     hold = edge_after(falls, nominal, "falling clock")
     latch = edge_after(rises, hold, "rising clock")
+    # The master is read at latch + delay, before the edge for a negative
+    # delay, and must stay within the cycle: after its hold edge and before
+    # the next one.
+    if numpy.any(numpy.diff(hold) < period / 2):
+        raise RecordError("two cycles read the same clock edge")
+    sample = latch + args.delay
+    index = numpy.searchsorted(falls, latch)
+    following = numpy.where(index < len(falls), falls[numpy.minimum(index, len(falls) - 1)],
+                            numpy.inf)
+    if numpy.any(sample <= hold) or numpy.any(sample >= following):
+        raise RecordError(f"master sample {args.delay:.3g} s from the latching edge "
+                          "falls outside its cycle")
     # The logic clock rises after each falling sample-clock edge, so the
     # decision of a latching edge is read where the first register reads it.
     level = float(numpy.atleast_1d(vector(vectors, "dvdd"))[0])
@@ -95,13 +176,21 @@ def sample_ramp(vectors, args, count):
     for k in range(1, count + 1):
         master = differential(vectors, args.master.format(k=k))
         decided = differential(vectors, args.decision.format(k=k))
-        table[f"m{k}"] = list(at(time, master, latch + args.delay))
+        table[f"m{k}"] = list(at(time, master, sample))
         table[f"d{k}"] = [1.0 if value > level / 2 else 0.0
                           for value in at(time, decided, capture)]
     return table
 
 
-def main(argv=None):
+def cycle_count(text):
+    """A cycle count; signoff passes a parameter such as cycles=96 on as 96.0."""
+    value = float(text)
+    if value != int(value) or value < 2:
+        raise argparse.ArgumentTypeError(f"{text} is not a cycle count")
+    return int(value)
+
+
+def arguments():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("measure", choices=["dnl", "offset"])
     parser.add_argument("raw", help="raw file in the run folder")
@@ -113,17 +202,24 @@ def main(argv=None):
     parser.add_argument("--decision", required=True, help="decision node, {k} for the index")
     parser.add_argument("--capture", default="ckl", help="logic clock node")
     parser.add_argument("--delay", type=float, required=True,
-                        help="seconds from the latching edge to the master sample")
+                        help="seconds from the latching edge to the master sample, negative "
+                        "before it (write --delay=-5e-12)")
     parser.add_argument("--first", type=int, required=True)
-    parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--samples", type=cycle_count, required=True,
+                        help="cycles read (a whole number, 96.0 taken as 96)")
     parser.add_argument("--comparators", type=int, default=15)
     parser.add_argument("--output", help="write the thresholds (mV) to this file in the run folder")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    args = arguments().parse_args(argv)
 
     count = args.comparators if args.measure == "dnl" else 1
     try:
         vectors = read_raw(os.path.join(run_folder(), args.raw))
-        levels = thresholds_of(sample_ramp(vectors, args, count), count)
+        found = comparators_of(sample_ramp(vectors, args, count), count)
+        levels = [item["threshold"] for item in found]
         if args.measure == "dnl":
             value = dnl(levels)
     except RecordError as error:
@@ -132,14 +228,21 @@ def main(argv=None):
 
     if args.output:
         with open(os.path.join(run_folder(), args.output), "w") as handle:
-            handle.write("comparator threshold_mv\n")
-            for k, level in enumerate(levels, start=1):
-                handle.write(f"{k} {level * 1e3:.4f}\n")
+            handle.write("comparator threshold_mv resolution_mv gain crossing flip disagreements\n")
+            for k, item in enumerate(found, start=1):
+                handle.write(f"{k} {item['threshold'] * 1e3:.4f} {item['resolution'] * 1e3:.4f} "
+                             f"{item['gain']:.3f} {item['crossing']} {item['flip']} "
+                             f"{item['disagreements']}\n")
+    resolution = max(item["resolution"] for item in found)
     if args.measure == "dnl":
+        lsb = (levels[-1] - levels[0]) / (count - 1)
         figure("dnl_lsb", value)
-        figure("lsb_mv", (levels[-1] - levels[0]) / (count - 1) * 1e3)
+        figure("lsb_mv", lsb * 1e3)
+        figure("resolution_lsb", resolution / lsb)
     else:
         figure("vos_mv", levels[0] * 1e3)
+        figure("resolution_mv", resolution * 1e3)
+    print(f"master_disagreements = {sum(item['disagreements'] for item in found)}")
     return 0
 
 
