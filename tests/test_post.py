@@ -353,8 +353,12 @@ def master_reading(vin, level):
     return SWING * numpy.tanh(GAIN * (numpy.asarray(vin) - level) / SWING)
 
 
-def clocked_ramp_raw(path, levels, flips=None, cycles=48, first=4, span=0.24):
-    """flips: decision threshold of each comparator, where it differs from its level."""
+def clocked_ramp_raw(path, levels, flips=None, cycles=48, first=4, span=0.24, lag=0.0):
+    """flips: decision threshold of each comparator, where it differs from its level.
+
+    lag: share of the step from the previous cycle's input that the master
+    has not yet followed when it is read.
+    """
     flips = flips or {}
     total = first + cycles + 3
     time = timeline(total, per_cycle=400)
@@ -365,7 +369,9 @@ def clocked_ramp_raw(path, levels, flips=None, cycles=48, first=4, span=0.24):
     # cycle n holds at (n + LAG) periods and latches at (n + 1/2 + LAG)
     held_cycle = numpy.floor(phase).astype(int)
     hold_values = numpy.interp((numpy.arange(total + 1) + LAG) * PERIOD, time, vin)
-    held = hold_values[numpy.clip(held_cycle, 0, total)]
+    held_index = numpy.clip(held_cycle, 0, total)
+    held = hold_values[held_index] - lag * (hold_values[held_index]
+                                            - hold_values[numpy.maximum(held_index - 1, 0)])
     latched = numpy.mod(phase, 1.0) >= 0.5
     vectors = {"time": time, "v(fclk_value)": numpy.full(len(time), FCLK),
                "v(dvdd)": numpy.full(len(time), 1.2), "v(ckl)": logic_clock(time),
@@ -446,6 +452,23 @@ def test_master_sample_must_stay_in_its_cycle(tmp_path, monkeypatch, capsys):
     early = [a if a != "--delay=-5e-12" else "--delay=-400e-12" for a in RAMP_ARGS]
     assert thresholds.main(["offset", "one.raw"] + early) == 1
     assert "outside its cycle" in capsys.readouterr().err
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: in the converter the master read 5 ps before the edge still lags "
+    "about a fifth of the step from the previous cycle, which biases every threshold "
+    "by a share of the ramp step; one ramp's record cannot show it, so resolution_lsb "
+    "does not bound it (the 96-cycle ramp moved thresholds by up to 0.064 LSB)"))
+def test_resolution_bounds_a_lagging_master(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    level = ramp_vin(25) + STEP / 4
+    clocked_ramp_raw(tmp_path / "one.raw", [level], lag=0.22)
+    assert thresholds.main(["offset", "one.raw"] + RAMP_ARGS) == 0
+    out = capsys.readouterr().out
+    # the record claims its threshold to better than 0.05 LSB (1.25 mV) ...
+    assert float(printed(out, "resolution_mv")[0]) < 0.05 * 25.0
+    # ... and the threshold is 2.2 mV off
+    assert abs(float(printed(out, "vos_mv")[0]) - level * 1e3) <= 0.05 * 25.0
 
 
 @pytest.mark.parametrize("cycle", [25, 26])
