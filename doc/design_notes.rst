@@ -274,6 +274,66 @@ blocks, which the converter benches have since replaced.
    that cycle's input. A larger one is still an error. The run gave
    0.209 LSB.
 
+4.11 Thresholds resolved only to the ramp step
+   The thresholds bench read each master 40 ps after its latching edge,
+   where it has begun to regenerate, so each threshold was resolved to its
+   5 mV bracket and the rule of note 4.10 hid what happened in a cycle
+   inside the metastable window. The bench took 13.9 to 15.0 minutes a run
+   in CI. It now runs 48 cycles at 10 mV over the same span of 480 mV and
+   reads the master 5 ps before the latching edge, where it still tracks
+   the held input at 10.5 to 12.2 mV a mV at fast_hot, 14.1 to 16.9 at tt
+   and 16.5 to 20.9 at slow_cold. Each threshold is the master's zero
+   crossing, interpolated between the two cycles that bracket it, and the
+   rule of note 4.10 is gone. A cycle whose master reading disagrees with
+   its decision is counted and printed (``master_disagreements``), and a
+   zero crossing more than one cycle from the decision flip is an error.
+   Each run also prints ``resolution_lsb``, the largest distance of a
+   threshold from the zero of a cubic or quadratic through the cycles
+   beside its bracket.
+
+   The runs of ``signoff sim signoff/adc.toml thresholds --corner CORNER
+   -j 2`` on commit 63dcd1e found every operating point and gave the
+   following figures for seeds 1 and 2, against 0.2824 and 0.1883 LSB at
+   tt, 0.2411 and 0.1965 at slow_cold and 0.3215 and 0.2319 at fast_hot in
+   the CI run of commit 539ed03.
+
+   =========  ================  ==============  =============  ===============
+   Corner     DNL (LSB)         LSB (mV)        Disagreements  resolution_lsb
+   =========  ================  ==============  =============  ===============
+   tt         0.2735, 0.1819    25.57, 25.82    2, 0           0.016, 0.016
+   slow_cold  0.2425, 0.1632    24.38, 24.65    0, 0           0.023, 0.023
+   fast_hot   0.3212, 0.2176    26.97, 27.16    1, 0           0.010, 0.009
+   =========  ================  ==============  =============  ===============
+
+   The three disagreements were master readings of +6.2 mV (tt, seed 1,
+   comparator 7), +0.8 mV (tt, seed 1, comparator 15) and +11.3 mV
+   (fast_hot, seed 1, comparator 15) in cycles that decided 0. Before the
+   edge the master does not yet carry the offset of its own latch pair.
+
+   A ramp of twice the density (``--at cycles=96``, 5 mV a cycle) was run
+   once at tt for both seeds. Every threshold came out 0.51 to 1.63 mV
+   lower than with 48 cycles, so a single threshold moved by up to
+   0.064 LSB. The change is an offset of 0.63 mV and a gain of 0.3 % along
+   the comparators (a straight-line fit gives -0.63 mV and -0.074 mV a
+   comparator), and each threshold's distance from that line moved by at
+   most 0.19 mV (0.007 LSB), so the DNL moved by at most 0.0016 LSB and
+   the LSB by 0.08 mV. The master 5 ps before the edge still carries about
+   a fifth of the previous cycle's step, which shifts the whole transfer
+   curve in proportion to the ramp step. One ramp cannot tell that shift
+   from a real offset, so ``resolution_lsb`` does not bound it, and a test
+   that fails for this reason stays in as a listed miss. Each threshold is
+   known to 0.01 LSB against the converter's straight line, and its
+   absolute position to about 0.07 LSB. The model bench measures the
+   absolute thresholds with no ramp (note 7.3).
+
+   Two traps were met on the way. Python's argument parser takes
+   ``--delay -5e-12`` for an option, so the first six runs printed no
+   DNL, and the configuration now writes ``--delay=-5e-12``. A voltage
+   source that put the cycle count on a node lost the operating point of
+   fast_hot, seed 1, with every stepping method, and the same deck without
+   it found the point. The count reaches the post script as
+   ``${SIGNOFF_CYCLES:-48}`` instead.
+
 5 Corners, mismatch and layout
 ------------------------------
 
@@ -823,6 +883,49 @@ blocks, which the converter benches have since replaced.
    operating point, with the stress bench at tt, 2.625 V and 85 C among
    them (1.146 V).
 
+5.15 Offset bench read before the latching edge
+   The offset bench shares the thresholds script and was to move to the
+   reading of note 4.11. Read 5 ps before the edge from the same records
+   of the 30 seeds (commit 54e3390), the offsets moved by -1.10 to
+   +0.26 mV and the sigma from 2.030 to 2.081 mV, and ten seeds had one
+   cycle whose master disagreed with its decision. Before the edge the
+   master leaves out the offset of its own latch pair (note 4.2), so the
+   offset bench keeps the reading 40 ps after the edge.
+
+   A shorter record moved the seeds too, because on its continuous ramp
+   the master lags the input by about 0.23 of a cycle. Eight cycles over
+   the same 20 mV moved every seed by up to 0.78 mV and ten cycles by up
+   to 0.53 mV. The same slope over 14.3 mV stayed within 0.09 mV but lost
+   the operating point of seed 27, whose input at the operating point was
+   -3.6 mV in place of -5 mV. The bench now settles 2 cycles in place of 3
+   and ends after the 12th cycle read, at +6.4 mV against the widest seed's
+   4.9 mV. Run against each other (``signoff sim signoff/adc.toml offset
+   --corner tt -j 2``), no seed moved by more than 0.001 mV, the sigma
+   went from 2.0303 to 2.0306 mV, and a run took 17 % less CPU.
+
+5.16 Overdrive bench longer than its figures need
+   The overdrive bench ran 26 cycles, six repeats of its four-cycle
+   pattern, in each of its twelve runs with the 2 GHz stretch row. It now
+   judges cycles 2 to 13, three whole patterns, in 14 cycles. Run against
+   each other on commit 54e3390 (``signoff sim signoff/adc.toml overdrive
+   --corner tt,slow_cold,fast_hot -j 2``, the shorter one with ``--at
+   ncycles=14``), every run decided every cycle correctly, the decision
+   delay and the clock edge moved by under 0.1 ps and the latch swing by
+   at most 0.45 mV against a margin of 21.1 mV. The twelve runs took 201 s
+   of ngspice analysis time in place of 320 s.
+
+5.17 Longer time steps after the clock buffer lost its self-heating
+   Note 4.9 was repeated on the th bench at tt once the clock buffer's
+   HBTs had no self-heating (note 5.8). With a step limit of 10 ps and of
+   7.5 ps the run still stopped with "timestep too small" at the clock
+   buffer's input transistor, both at 10.40 ns, where the run at 5 ps
+   finished. The stress bench at tt, 2.625 V and 27 C ran at 10 ps in
+   26.6 s of analysis against 41.5 s, with VCE, VBC and tail VDS within
+   1 mV, but every bench keeps the 5 ps limit, because a limit that holds
+   for one bench only would save about 15 s a stress run. Self-heating
+   switched off in every HBT made the same stress run slower (54.8 s of
+   CPU against 47.6 s), so it stays on outside the clock buffer.
+
 6 Slice layout
 --------------
 
@@ -886,3 +989,52 @@ slice configuration on the extracted layout, unless a note says otherwise.
    instantiated in the deck itself. The bench now saves the extracted
    names. The offset and overdrive benches, which hold the slice at the top
    of the deck, keep the schematic's names.
+
+7 Model
+-------
+
+The runs named here are ``signoff sim signoff/adc.toml model --corner
+CORNER -j 1`` on commit 7bbf662 unless a note says otherwise.
+
+7.1 T/H small-signal gain 3 % under its DC slope
+   The model first took the T/H gain from the AC analysis of the T/H,
+   ladder and fifteen preamplifiers in track mode, which read 1.032 at tt,
+   flat from 1 mHz to 1 MHz. A DC sweep of the same deck gave a slope of
+   1.066 at zero, and the whole converter's DC sweep gives an LSB of
+   24.99 mV at tt, which fits the DC slope. With self-heating switched off
+   in the T/H's HBTs both analyses gave 1.052, so the small-signal analysis
+   does not carry the self-heating part of the gain. The bench now takes
+   the gain from a DC sweep of 80 mV about zero and only the pole from the
+   AC analysis, which moved by 0.3 % (11.71 against 11.75 GHz) with
+   self-heating off. With the AC gain the top model edge would have been
+   about 4.3 mV (0.17 LSB) high at tt, computed from the same parameters
+   and not run.
+
+   The held run at 703.1 MHz gives a gain of 1.024 at tt, 1.044 at
+   slow_cold and 0.996 at fast_hot, about 4 % under the DC slope, because
+   the self-heating part of the gain does not follow at that frequency.
+   The model keeps the DC gain. Rerun by hand with the gain at 700 MHz, the
+   sine gave 25.29, 24.46 and 24.74 dB at tt, slow_cold and fast_hot
+   against the bench's 24.68, 23.30 and 25.35 dB, so the bench reads
+   1.2 dB low at the worst corner and 0.6 dB high at fast_hot. A slow
+   self-heating term with its time constant from a T/H step run would
+   remove the difference and is not built.
+
+7.2 Model clock stopped with one input update a period
+   The model's driver raised the sample clock at half the input updates of
+   a period, so with one update a period it never rose. No comparator
+   decided, every code of the first ramp run was 0, and the bench stopped
+   with "the ramp does not reach both end codes". The driver now needs an
+   even number of updates a period, two for the ramp and 32 for the sine.
+
+7.3 Clocked thresholds 2.3 to 2.9 mV above the DC sweep
+   The thresholds bench without mismatch (``signoff sim signoff/adc.toml
+   thresholds --corner tt,slow_cold,fast_hot --samples 0 -j 1``, the
+   96-cycle bench of commit 54e3390 read 40 ps after the edge) read every
+   threshold 1.3 to 3.8 mV above the model bench's DC sweep, 2.82, 2.25
+   and 2.94 mV on average at tt, slow_cold and fast_hot, with the largest
+   gaps 3.45, 3.53 and 3.85 mV. The LSB agrees within 0.1 mV (25.00
+   against 24.99 mV at tt), so the gap is an offset of the whole curve.
+   Its cause was not found. It is of the size and sign of the ramp shift
+   in note 4.11. Against the clocked thresholds the model's edges would
+   read 0.173, 0.172 and 0.193 LSB, inside the specification's 0.25 LSB.
