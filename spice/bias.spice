@@ -37,11 +37,18 @@ XM4    ctl   na    gnd   gnd  sg13_hv_nmos w=2u  l=2u ng=1 as=0.68p ad=0.68p ps=
 
 * dominant pole
 * 0.6 pF on ctl: gm1 x gm(Mref) x Rref / (2 pi C) = 30 uS x 3 / 3.8 pF puts
-* the crossing near 24 MHz, 8 times under the poles at pg and vr (200 MHz).
-* At power-up the 5 uA a side slews ctl over its 1 V in about 100 ns, which
-* sets the start-up time. With 1.2 pF vbn was still 1.5 mV short 600 ns
-* after the supply ramp began at slow_cold.
-XCc    ctl   gnd   cap_cmim w=20u l=20u
+* the crossing near 20 MHz, and near 30 MHz at ff and -20 C. At power-up
+* the 5 uA a side slews ctl over its 1 V in about 100 ns, which sets the
+* start-up time. With 1.2 pF vbn was still 1.5 mV short 600 ns after the
+* supply ramp began at slow_cold.
+* 5 kohm in series puts a zero at 53 MHz (43 to 65 MHz over the rppd and
+* MIM corners) on the pole at pg, where 1/gm(Mp1) drives the gates of the
+* four 20u/2u PMOS, near 50 MHz at every corner. Above the zero the loop
+* gain flattens near gm1 x Rz x 3 = 0.5, so the crossing stays below it.
+* The capacitor carries no DC, so the operating point and the slewing
+* current are unchanged.
+XRz    ctl   cz    gnd   rppd w=1u l=19.2u b=0
+XCc    cz    gnd   cap_cmim w=20u l=20u
 
 * reference branch
 * Mref turns the amplifier output into the branch current, 50 uA
@@ -75,6 +82,7 @@ XCd    vbn   gnd   cap_cmim w=38u l=38u
 
 * wire loads
 XCw1   ctl   gnd   cparasitic c=5f
+XCw4   cz    gnd   cparasitic c=5f
 XCw2   vr    gnd   cparasitic c=5f
 XCw3   vbn   gnd   cparasitic c=15f
 
