@@ -37,7 +37,9 @@ Xadc     vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
-option method=gear
+* With the default reltol the fast_hot run stopped with a time step too
+* small at a clock buffer cascode while the tails turned on.
+option method=gear reltol=1e-4
 save xadc.xbias.vr xadc.vbn vcc i(vsup)
 
 * ----------------------------------------------------------------------------
