@@ -41,13 +41,16 @@ XM4    ctl   na    gnd   gnd  sg13_hv_nmos w=2u  l=2u ng=1 as=0.68p ad=0.68p ps=
 * the 5 uA a side slews ctl over its 1 V in about 100 ns, which sets the
 * start-up time. With 1.2 pF vbn was still 1.5 mV short 600 ns after the
 * supply ramp began at slow_cold.
-* 5 kohm in series puts a zero at 53 MHz (43 to 65 MHz over the rppd and
+* 5.1 kohm in series puts a zero at 52 MHz (43 to 64 MHz over the rppd and
 * MIM corners) on the pole at pg, where 1/gm(Mp1) drives the gates of the
 * four 20u/2u PMOS, near 50 MHz at every corner. Above the zero the loop
 * gain flattens near gm1 x Rz x 3 = 0.5, so the crossing stays below it.
 * The capacitor carries no DC, so the operating point and the slewing
 * current are unchanged.
-XRz    ctl   cz    gnd   rppd w=1u l=19.2u b=0
+* The resistor takes no mismatch draw (mm_ok=0). It carries no DC and
+* matches nothing, and a draw here, ahead of the array, would deal every
+* later device of the seeded benches a new mismatch sample.
+XRz    ctl   cz    gnd   rppd w=1u l=19.6u b=0 mm_ok=0
 XCc    cz    gnd   cap_cmim w=20u l=20u
 
 * reference branch
