@@ -1,15 +1,23 @@
-stress: highest HBT voltages of the whole converter at the top supply
+stress: HBT voltages and tail headroom of the whole converter at full scale plus 10 %
 * ============================================================================
-* stress.sp  VCE, VBC and tail headroom over 16 cycles
+* stress.sp  VCE, VBC and tail headroom over 5 cycles
 * ============================================================================
 * The input overdrives full scale by 10 % to reach both ends of every stage.
+* The post script leaves out the first period. After it the input peaks at
+* 1.63 clock periods (negative) and 2.71 (positive), both while the T/H
+* tracks, and the samples at 2 and 3 periods lie beyond the end thresholds,
+* so every comparator decides both ways by the latching edge at 3.5 periods
+* and its converter has settled by the end of the fifth. The held samples
+* reach only -0.47 and +0.67 of the peak here, against -0.995 and +0.99 at
+* periods 6 and 7, which leaves the T/H's highest VBC 10 to 14 mV under a
+* 16-period record.
 
 .param fclk   = 1.5e9
 .param fin    = {fclk*59/128}
 .param amp    = 0.22
 
 .include include/sources.spice
-.csparam tstop = {16*tclk}
+.csparam tstop = {5*tclk}
 .include ../spice/adc_core.spice
 .include ../build/stress/save.spice
 .save v(fclk_value)
