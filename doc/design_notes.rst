@@ -926,6 +926,83 @@ blocks, which the converter benches have since replaced.
    switched off in every HBT made the same stress run slower (54.8 s of
    CPU against 47.6 s), so it stays on outside the clock buffer.
 
+5.18 Bias loop phase margin of 47.3 deg at fast devices and -20 C
+   At the fast process, -20 C, 2.625 V and 1.26 V with bcs passives and
+   HBTs, a crossing that CI does not run, the replica reference loop
+   crossed at 30.0 MHz with 47.3 deg of phase margin, against 22.0 MHz
+   and 52.5 deg at fast_hot (``signoff sim`` of the bias_loop bench on
+   commit 54e3390). Both transconductances in the loop gain, that of the
+   amplifier's input pair and the gm over I of Mref, peak at fast devices
+   and low temperature. At the crossing the gate line pg, where 1/gm of
+   Mp1 drives the gates of four 20u/2u PMOS with a pole near 50 MHz at
+   every corner, took 27.2 deg of the phase, the amplifier beyond its
+   dominant pole 11.1 deg and vr 4.4 deg. vbn lies outside the loop, and
+   a larger capacitor would bring back the start-up error of note 5.7.
+
+   A 5.1 kohm rppd in series with the 0.6 pF now places a zero at 52 MHz
+   (43 to 64 MHz over the resistor and capacitor corners) on the pg pole.
+   Above the zero the loop gain flattens near 0.5, so the loop crosses
+   below it. The capacitor carries no DC, so the operating point and the
+   slewing current at power-up are unchanged. In a sweep at the new
+   crossing, 3, 5, 7 and 10 kohm gave 61.9, 69.8, 75.2 and 75.4 deg.
+
+   Other forms of the same network lost operating points elsewhere. The
+   resistor on ctl with the capacitor to ground lost the stress bench at
+   slow_cold, 2.625 V and 85 C. The reverse order lost seed 30 of the
+   offset bench at tt, and a resistor of 2u by 38.4u lost seed 1 of the
+   thresholds bench at fast_hot. An rppd with its mismatch draw, placed
+   ahead of the array, gives every later device of the seeded benches a
+   new sample, so the resistor takes no draw (mm_ok=0). It carries no DC
+   and matches nothing. With it, operating-point runs of every bench that
+   holds the bias found their point (thresholds in six runs, offset in 30,
+   th, ramp, sine, power and the overdrive bench at 1.5 GHz), and the
+   thresholds bench at slow_cold, seed 2, found it only by source
+   stepping. The overdrive bench at 2 GHz was not run so.
+
+   The start-up bench at fast_hot with the first resistor stopped with a
+   time step too small at a clock buffer cascode at 186 ns, after the
+   reference had settled. It now runs with a reltol of 1e-4, which moved
+   the start-up error at tt from 0.034711 to 0.034635 % and at slow_cold
+   from 0.23340 to 0.23336 % on the same circuit.
+
+   The following table gives the phase margin, with the unity-gain
+   frequency, and the start-up error before (commit 54e3390) and after
+   (commit ab2d2af, and the crossings run of commit 16c4d20 for the new
+   crossing). The planted fault, the capacitor drawn 2 um where 20 um was
+   meant, now reads -30.3, -30.8 and -28.5 deg at tt, slow_cold and
+   fast_hot.
+
+   ==============  ===================  ===================  =========  =========
+   Corner          Margin before        Margin after         Start-up   Start-up
+                                                             before     after
+   ==============  ===================  ===================  =========  =========
+   tt              55.75 deg, 20.3 MHz  74.72 deg, 21.5 MHz  0.0323 %   0.0331 %
+   slow_cold       59.06 deg, 18.1 MHz  79.55 deg, 19.5 MHz  0.2236 %   0.2330 %
+   fast_hot        52.48 deg, 22.0 MHz  69.43 deg, 23.0 MHz  0.0081 %   0.0081 %
+   fast_cold_high  47.30 deg, 30.0 MHz  68.64 deg            0.0041 %   0.0034 %
+   ==============  ===================  ===================  =========  =========
+
+5.19 Stress record of 16 cycles
+   The stress bench ran 16 cycles in each of its six runs. After the
+   period that the post script leaves out, the input peaks at 1.63 and
+   2.71 clock periods, both while the T/H tracks, and the samples at 2 and
+   3 periods lie beyond the end thresholds, so every comparator decides
+   both ways by the latching edge at 3.5 periods and its converter has
+   settled by the end of the fifth. The bench now records 5 cycles. Run
+   against each other at 2.625 V (``signoff sim signoff/adc.toml stress
+   --corner tt,slow_cold,fast_hot --at vdd=2.625 -j 2``, 16 cycles on
+   commit ab2d2af and 5 on commit 16c4d20), VCE and tail VDS moved by at
+   most 1.3 mV, and VBC fell by 10 to 14 mV, against 30 mV, a tenth of the
+   vce_max margin. The worst VBC sits at the T/H cascodes (XQ3, XQ4),
+   whose held samples reach only -0.47 and +0.67 of the input peak in the
+   shorter record. The six runs took 132.8 s of CPU in place of 300.6 s.
+
+   The stack headroom rows read the same bench at slow_cold, 2.375 V and
+   -20 C (``signoff sim signoff/adc.toml stress --corner slow_cold -j 2``
+   on commit 16c4d20): lowest tail VDS 0.3674 V against 0.25 V, and
+   highest base-collector voltage 0.3795 V against 0.65 V. The 16-cycle
+   record gave 0.3674 V and 0.3939 V there.
+
 6 Slice layout
 --------------
 

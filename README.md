@@ -143,6 +143,11 @@ Two commands do all the set-up on a fresh machine:
 - `make test` runs the unit tests of the measurement scripts and then `signoff run`
   on every configuration in `signoff/`.
 
+`make model` compiles the real-number model (`model/adc_model.sv`) with its driver in
+Icarus. The model bench of `adc.toml` compiles its own copy in each run folder, takes the
+T/H gain, pole and third-order term, the ladder's thresholds and the whole converter's
+DC thresholds from ngspice runs at its corner, and then runs the model.
+
 `make layout` draws the comparator slice into `build/layout/slice.gds`, and `make plot`
 renders it to `doc/slice_layout.png`. `make crossings` runs the shortest bench of each
 block at the crossings of the specification's ranges, outside CI.
@@ -153,7 +158,8 @@ block at the crossings of the specification's ranges, outside CI.
 |------------|----------------------------------------------------------------|
 | spice/     | one subcircuit a block, `adc_core` the analog top level        |
 | rtl/       | logic and its synthesis script                                 |
-| bench/     | ngspice testbenches, shared bench sources, post scripts        |
+| model/     | real-number model, its driver and the model bench's script     |
+| bench/     | ngspice testbenches, the model bench's decks, post scripts     |
 | tools/     | gate netlist writer, device lists, extracted-finger merge      |
 | layout/    | slice layout script and its plot script                        |
 | signoff/   | configurations, locked limits, pending list                    |
