@@ -31,6 +31,8 @@ Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 
 .control
 set num_threads=1
+* KLU solver, a third less CPU than Sparse here (design note 5.20)
+option klu
 
 * The slices are simulated from their extracted layout, whose master nets
 * are named xms_mp and xms_mn.

@@ -28,48 +28,72 @@ and estimated wire loads. The limits are the specification's and are held by
 `signoff run signoff/adc.toml`. The slice's own configuration, `signoff/slice.toml`,
 adds DRC, LVS and a decision row on the slice alone.
 
-Each figure in the following table is from one run of `.ci/run` on a fresh clone on
-2026-12-21 (commit 539ed03, `signoff run` SIGNOFF OPEN for `adc.toml` and SIGNOFF PASS
-for `slice.toml`, 2471 s on 8 cores beside two other ngspice runs). The worst figure is
-the one nearest its limit, and the margin is its distance from that limit. A second run,
-of commit 75a7b0a with the same circuits and benches and nothing else on the machine,
-gave the same figures in 1740 s. The last column says how the slice was simulated. The
-converter rows come from the converter bench, which holds the CML-to-CMOS converter
-alone as a schematic and no slice.
+Each figure in the following table is from one run of `.ci/run` on a fresh clone of
+commit 4508cd4 on 2026-12-21, with an empty HOME and nothing else running on 8 cores
+(`signoff run` SIGNOFF OPEN for `adc.toml`, only the logic's rows open, and SIGNOFF
+PASS for `slice.toml`; 724 s and 85 CPU-minutes). The worst figure is the one nearest
+its limit, and the margin is its distance from that limit. The last column says where
+each figure comes from: the transistor circuit with the extracted slice, the
+schematic (the converter bench holds the CML-to-CMOS converter alone and no slice),
+or the real-number model, whose parameters come from schematic runs of the T/H and
+ladder and whose edges are compared with a DC sweep of the transistor converter with
+the extracted slice.
 
-| Row (figure)                    | Limit          | tt                  | slow_cold           | fast_hot            | Worst, margin                | Slice       |
-|---------------------------------|----------------|---------------------|---------------------|---------------------|------------------------------|-------------|
-| ramp_codes (codes_seen)         | ≥ 16           | 16                  | 16                  | 16                  | 16, 0                        | extracted   |
-| ramp_monotonic (code_reversals) | ≤ 0            | 0                   | 0                   | 0                   | 0, 0                         | extracted   |
-| sine_sndr (sndr_db)             | ≥ 22 dB, tt    | 26.06 dB            | not a row           | not a row           | 26.06 dB, 4.06 dB            | extracted   |
-| power (total_mw)                | ≤ 90 mW, tt    | 73.61 mW            | not a row           | not a row           | 73.61 mW, 16.39 mW           | extracted   |
-| dnl (dnl_lsb), seeds 1 and 2    | ≤ 0.5 LSB      | 0.2824, 0.1883      | 0.2411, 0.1965      | 0.3215, 0.2319      | 0.3215 LSB fast_hot, 0.1785  | extracted   |
-| overdrive (wrong_decisions)     | ≤ 0            | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0, 0                         | extracted   |
-| latch_swing (latch_swing_mv)    | 250 to 350 mV  | 277.1 to 316.5 mV   | 271.1 to 310.5 mV   | 283.1 to 322.2 mV   | 271.1 mV slow_cold, 21.1 mV  | extracted   |
-| offset_sigma (vos_mv), 30 seeds | ≤ 3 mV         | 2.03 mV             | not a row           | not a row           | 2.03 mV, 0.97 mV             | extracted   |
-| th_hd3 (hd3_dbc)                | ≤ -30 dBc      | -48.27 dBc          | -47.93 dBc          | -48.31 dBc          | -47.93 dBc slow_cold, 17.93 dB | extracted |
-| vce_max (vce_max_v), 2.625 V    | ≤ 1.5 V        | 1.180 V, 1.146 V    | 1.183 V, 1.138 V    | 1.177 V, 1.154 V    | 1.183 V slow_cold, 0.317 V   | extracted   |
-| bias_phase_margin               | ≥ 45 deg       | 55.75 deg           | 59.06 deg           | 52.48 deg           | 52.48 deg fast_hot, 7.48 deg | extracted   |
-| bias_startup (current_error_pct)| ≤ 1 %          | 0.032 %             | 0.224 %             | 0.0081 %            | 0.224 % slow_cold, 0.78 %    | extracted   |
-| converter_stuck, 30 seeds       | ≤ 0            | not a row           | 0                   | 0                   | 0, 0                         | none        |
-| converter_delay (1), 30 seeds   | ≤ 250 ps       | not a row           | 197.1 to 238.2 ps   | 164.5 to 226.1 ps   | 238.2 ps slow_cold, 11.8 ps  | none        |
-| overdrive_2g, stretch (2)       | ≤ 0            | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0, printed only              | extracted   |
+| Row (figure)                    | Limit          | tt                  | slow_cold           | fast_hot            | Worst, margin                 | From        |
+|---------------------------------|----------------|---------------------|---------------------|---------------------|-------------------------------|-------------|
+| ramp_codes (codes_seen)         | ≥ 16           | 16                  | 16                  | 16                  | 16, 0                         | extracted   |
+| ramp_monotonic (code_reversals) | ≤ 0            | 0                   | 0                   | 0                   | 0, 0                          | extracted   |
+| sine_sndr (sndr_db)             | ≥ 22 dB, tt    | 26.06 dB            | not a row           | not a row           | 26.06 dB, 4.06 dB             | extracted   |
+| power (total_mw)                | ≤ 90 mW, tt    | 73.60 mW            | not a row           | not a row           | 73.60 mW, 16.40 mW            | extracted   |
+| dnl (dnl_lsb), seeds 1 and 2    | ≤ 0.5 LSB      | 0.2736, 0.1819      | 0.2424, 0.1631      | 0.3212, 0.2177      | 0.3212 LSB fast_hot, 0.1788   | extracted   |
+| overdrive (wrong_decisions)     | ≤ 0            | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0, 0                          | extracted   |
+| latch_swing (latch_swing_mv)    | 250 to 350 mV  | 277.4 to 316.6 mV   | 271.4 to 310.5 mV   | 283.4 to 322.3 mV   | 271.4 mV slow_cold, 21.4 mV   | extracted   |
+| offset_sigma (vos_mv), 30 seeds | ≤ 3 mV         | 2.03 mV             | not a row           | not a row           | 2.03 mV, 0.97 mV              | extracted   |
+| th_hd3 (hd3_dbc)                | ≤ -30 dBc      | -48.27 dBc          | -47.91 dBc          | -48.30 dBc          | -47.91 dBc slow_cold, 17.91 dB | extracted  |
+| vce_max (vce_max_v), 2.625 V    | ≤ 1.5 V        | 1.180 V, 1.146 V    | 1.183 V, 1.138 V    | 1.177 V, 1.154 V    | 1.183 V slow_cold, 0.317 V    | extracted   |
+| bias_phase_margin               | ≥ 45 deg       | 74.72 deg           | 79.55 deg           | 69.43 deg           | 69.43 deg fast_hot, 24.43 deg | extracted   |
+| bias_startup (current_error_pct)| ≤ 1 %          | 0.033 %             | 0.233 %             | 0.0081 %            | 0.233 % slow_cold, 0.767 %    | extracted   |
+| model_sndr (sndr_db)            | ≥ 22 dB        | 24.68 dB            | 23.30 dB            | 25.35 dB            | 23.30 dB slow_cold, 1.30 dB   | model       |
+| model_agreement (edge_error_lsb)| ≤ 0.25 LSB     | 0.0575              | 0.0599              | 0.0539              | 0.0599 LSB slow_cold, 0.190   | model       |
+| converter_stuck, 30 seeds (1)   | ≤ 0            | not a row           | 0                   | 0                   | 0, 0                          | schematic   |
+| converter_delay, 30 seeds (1)   | ≤ 250 ps       | not a row           | 197.1 to 238.3 ps   | 164.5 to 226.1 ps   | 238.3 ps slow_cold, 11.7 ps   | schematic   |
+| stack_tail_vds, 2.375 V, -20 C (1) | ≥ 0.25 V    | not a row           | 0.367 V             | not a row           | 0.367 V, 0.117 V              | extracted   |
+| stack_vbc, 2.375 V, -20 C (1)   | ≤ 0.65 V       | not a row           | 0.380 V             | not a row           | 0.380 V, 0.270 V              | extracted   |
+| overdrive_2g, stretch (2)       | ≤ 0            | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0, printed only               | extracted   |
 
 Notes to the table:
-1. The converter delay is the project's own row, held to 250 ps.
+1. Rows of the project's own. The converter delay is held to 250 ps. The stack rows hold
+   the tail NMOS above its saturation voltage (0.238 V at ss and -20 C) and the HBT
+   base-collector junctions below the 0.67 to 0.71 V at which their forward current
+   reaches 1 % of the base current at -20 C.
 2. The stretch row gates nothing.
 
 The vce_max figures are at -20 C and 85 C, and the thresholds figures are for seeds 1
-and 2, in that order. The benches also print design figures that no row holds. They are given in the following table, from the same run.
+and 2, in that order. The benches also print design figures that no row holds. They are
+given in the following table, from the same run.
 
-| Figure                                | tt               | slow_cold        | fast_hot         | Bench      |
-|---------------------------------------|------------------|------------------|------------------|------------|
-| clock edge at the far slice (10-90 %) | 72.2 to 77.9 ps  | 84.7 to 92.4 ps  | 60.9 to 65.3 ps  | overdrive  |
-| slice decision delay at 1.5 GS/s      | 242.3 to 279.2 ps | 283.7 to 326.0 ps | 209.3 to 243.1 ps | overdrive |
-| vbn ripple                            | 1.68, 2.32 mV    | 1.75, 2.37 mV    | 1.62, 2.25 mV    | thresholds |
-| input-referred LSB                    | 25.43, 25.71 mV  | 24.28, 24.61 mV  | 26.83, 26.91 mV  | thresholds |
-| ladder settling spread (rms)          | 0.341 mV         | 0.521 mV         | 0.237 mV         | th         |
-| vcc and dvdd power, logic alone       | 66.69, 6.93, 0.71 mW |              |                  | power      |
+| Figure                                | tt               | slow_cold        | fast_hot         | Bench, from           |
+|---------------------------------------|------------------|------------------|------------------|-----------------------|
+| clock edge at the far slice (10-90 %) | 72.1 to 77.9 ps  | 84.6 to 92.3 ps  | 60.8 to 65.2 ps  | overdrive, extracted  |
+| slice decision delay at 1.5 GS/s      | 242.3 to 279.3 ps | 283.7 to 326.1 ps | 209.3 to 243.1 ps | overdrive, extracted |
+| vbn ripple                            | 1.69, 2.24 mV    | 1.77, 2.30 mV    | 1.62, 2.19 mV    | thresholds, extracted |
+| input-referred LSB                    | 25.56, 25.82 mV  | 24.38, 24.65 mV  | 26.97, 27.16 mV  | thresholds, extracted |
+| master readings against the decision  | 2, 0             | 0, 0             | 1, 0             | thresholds, extracted |
+| threshold resolution (resolution_lsb) | 0.016, 0.016 LSB | 0.023, 0.023 LSB | 0.010, 0.009 LSB | thresholds, extracted |
+| ladder settling spread (rms)          | 0.341 mV         | 0.520 mV         | 0.236 mV         | th, extracted         |
+| vcc and dvdd power, logic alone       | 66.67, 6.93, 0.71 mW |              |                  | power, extracted      |
+| DNL and INL, 65536-sample ramp, 3 mV offsets | 0.332, 0.328 LSB | 0.340, 0.339 LSB | 0.325, 0.317 LSB | model          |
+| T/H gain at DC and at 700 MHz, pole   | 1.066, 1.024, 11.75 GHz | 1.085, 1.044, 9.97 GHz | 1.038, 0.996, 13.70 GHz | model bench, schematic |
+| T/H HD3 with ladder and preamplifier load | -48.56 dBc   | -48.38 dBc       | -48.49 dBc       | model bench, schematic |
+| LSB of the model's edges              | 24.79 mV         | 23.67 mV         | 26.09 mV         | model                 |
+
+The thresholds are read from each master 5 ps before its latching edge. Against a ramp
+of twice the density at tt, each threshold moved by at most 0.007 LSB against the
+converter's straight line and the DNL by 0.0016 LSB, while the whole curve moved by up
+to 0.064 LSB as an offset and a gain, in proportion to the ramp step (design note
+4.11). The model takes the T/H gain at DC, about 4 % above its gain at 700 MHz, so its
+SNDR reads about 1.2 dB low at slow_cold (design note 7.1). Its DNL and INL come from a
+record too long for the transistor benches.
 
 Rows and parts that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
@@ -90,9 +114,10 @@ SIGNOFF PASS).
 | slice_decide, alternate ±1/2 LSB at 1.5 GS/s | 0 wrong decisions at tt, slow_cold and fast_hot |
 
 The rows that the slice carries are compared with its schematic in the following table.
-The extracted figures are from the CI run, and the schematic ones from `signoff sim
-signoff/adc.toml overdrive --schematic --corner tt,slow_cold,fast_hot` on commit
-26d2d43, whose circuits are those of the CI run, with no estimated wire loads.
+The extracted figures are from the CI run of commit 539ed03, and the schematic ones from
+`signoff sim signoff/adc.toml overdrive --schematic --corner tt,slow_cold,fast_hot` on
+commit 26d2d43, whose circuits are those of that run, with no estimated wire loads. Both
+ran the overdrive bench at 26 cycles, before the bias loop got its nulling resistor.
 
 | Figure (overdrive bench, -20 and 85 C)  | Corner    | Schematic          | Extracted          |
 |-----------------------------------------|-----------|--------------------|--------------------|
