@@ -1003,6 +1003,20 @@ blocks, which the converter benches have since replaced.
    highest base-collector voltage 0.3795 V against 0.65 V. The 16-cycle
    record gave 0.3674 V and 0.3939 V there.
 
+5.20 Thresholds bench back on the KLU solver
+   With the 48-cycle ramp the thresholds bench took 3.2 to 5.0 minutes a
+   run on the Sparse solver in the CI run of commit 4508cd4, 23.3 of the
+   85 CPU-minutes. On the same commit with KLU (``signoff sim
+   signoff/adc.toml thresholds -j 6``, six runs at a time and nothing else
+   running) every run found its operating point and took 2.2 to 2.9
+   minutes, 14.4 in all, with the DNL of every run within 0.0001 LSB of
+   the Sparse runs and the LSB unchanged. Seed 1 at fast_hot, which KLU
+   had lost in notes 5.13 and 5.14, found its point only by true gmin
+   stepping after dynamic gmin stepping failed, and seed 1 at slow_cold
+   counted one master reading against its decision where Sparse counted
+   none. The bench now selects KLU. Should a later change lose that point
+   again, Sparse is the way back.
+
 6 Slice layout
 --------------
 
