@@ -29,9 +29,9 @@ and estimated wire loads. The limits are the specification's and are held by
 adds DRC, LVS and a decision row on the slice alone.
 
 Each figure in the following table is from one run of `.ci/run` on a fresh clone of
-commit 4508cd4 on 2026-12-21, with an empty HOME and nothing else running on 8 cores
+commit 7f11831 on 2026-12-21, with an empty HOME and nothing else running on 8 cores
 (`signoff run` SIGNOFF OPEN for `adc.toml`, only the logic's rows open, and SIGNOFF
-PASS for `slice.toml`; 724 s and 85 CPU-minutes). The worst figure is the one nearest
+PASS for `slice.toml`; 554 s of wall time and 64 CPU-minutes). The worst figure is the one nearest
 its limit, and the margin is its distance from that limit. The last column says where
 each figure comes from: the transistor circuit with the extracted slice, the
 schematic (the converter bench holds the CML-to-CMOS converter alone and no slice),
@@ -45,7 +45,7 @@ the extracted slice.
 | ramp_monotonic (code_reversals) | ≤ 0            | 0                   | 0                   | 0                   | 0, 0                          | extracted   |
 | sine_sndr (sndr_db)             | ≥ 22 dB, tt    | 26.06 dB            | not a row           | not a row           | 26.06 dB, 4.06 dB             | extracted   |
 | power (total_mw)                | ≤ 90 mW, tt    | 73.60 mW            | not a row           | not a row           | 73.60 mW, 16.40 mW            | extracted   |
-| dnl (dnl_lsb), seeds 1 and 2    | ≤ 0.5 LSB      | 0.2736, 0.1819      | 0.2424, 0.1631      | 0.3212, 0.2177      | 0.3212 LSB fast_hot, 0.1788   | extracted   |
+| dnl (dnl_lsb), seeds 1 and 2    | ≤ 0.5 LSB      | 0.2736, 0.1820      | 0.2425, 0.1631      | 0.3212, 0.2177      | 0.3212 LSB fast_hot, 0.1788   | extracted   |
 | overdrive (wrong_decisions)     | ≤ 0            | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0, 0                          | extracted   |
 | latch_swing (latch_swing_mv)    | 250 to 350 mV  | 277.4 to 316.6 mV   | 271.4 to 310.5 mV   | 283.4 to 322.3 mV   | 271.4 mV slow_cold, 21.4 mV   | extracted   |
 | offset_sigma (vos_mv), 30 seeds | ≤ 3 mV         | 2.03 mV             | not a row           | not a row           | 2.03 mV, 0.97 mV              | extracted   |
@@ -76,9 +76,9 @@ given in the following table, from the same run.
 |---------------------------------------|------------------|------------------|------------------|-----------------------|
 | clock edge at the far slice (10-90 %) | 72.1 to 77.9 ps  | 84.6 to 92.3 ps  | 60.8 to 65.2 ps  | overdrive, extracted  |
 | slice decision delay at 1.5 GS/s      | 242.3 to 279.3 ps | 283.7 to 326.1 ps | 209.3 to 243.1 ps | overdrive, extracted |
-| vbn ripple                            | 1.69, 2.24 mV    | 1.77, 2.30 mV    | 1.62, 2.19 mV    | thresholds, extracted |
+| vbn ripple                            | 1.68, 2.24 mV    | 1.75, 2.29 mV    | 1.62, 2.19 mV    | thresholds, extracted |
 | input-referred LSB                    | 25.56, 25.82 mV  | 24.38, 24.65 mV  | 26.97, 27.16 mV  | thresholds, extracted |
-| master readings against the decision  | 2, 0             | 0, 0             | 1, 0             | thresholds, extracted |
+| master readings against the decision  | 2, 0             | 1, 0             | 1, 0             | thresholds, extracted |
 | threshold resolution (resolution_lsb) | 0.016, 0.016 LSB | 0.023, 0.023 LSB | 0.010, 0.009 LSB | thresholds, extracted |
 | ladder settling spread (rms)          | 0.341 mV         | 0.520 mV         | 0.236 mV         | th, extracted         |
 | vcc and dvdd power, logic alone       | 66.67, 6.93, 0.71 mW |              |                  | power, extracted      |
