@@ -3,18 +3,17 @@ stress: HBT voltages and tail headroom of the whole converter at full scale plus
 * stress.sp  VCE, VBC and tail headroom over 5 cycles
 * ============================================================================
 * The input overdrives full scale by 10 % to reach both ends of every stage.
-* The post script leaves out the first period. After it the input peaks at
-* 1.63 clock periods (negative) and 2.71 (positive), both while the T/H
-* tracks, and the samples at 2 and 3 periods lie beyond the end thresholds,
-* so every comparator decides both ways by the latching edge at 3.5 periods
-* and its converter has settled by the end of the fifth. The held samples
-* reach only -0.47 and +0.67 of the peak here, against -0.995 and +0.99 at
-* periods 6 and 7, which leaves the T/H's highest VBC 10 to 14 mV under a
-* 16-period record.
+* The post script leaves out the first period. The sine starts from zero
+* at tdelay, so the operating point sees no input, and the T/H, which holds
+* about 0.15 of a period after each bench edge, holds near the negative
+* peak at 2 periods, the positive peak at 3 and -0.88 of it at 4. Every
+* comparator decides both ways by the latching edge at 3.5 periods and its
+* converter has settled by the end of the fifth.
 
 .param fclk   = 1.5e9
 .param fin    = {fclk*59/128}
 .param amp    = 0.22
+.param tdelay = {0.52/fclk}
 
 .include include/sources.spice
 .csparam tstop = {5*tclk}
@@ -22,8 +21,8 @@ stress: HBT voltages and tail headroom of the whole converter at full scale plus
 .include ../build/stress/save.spice
 .save v(fclk_value)
 
-Vinp    inps  incm  sin(0 {amp/2} {fin})
-Vinn    inns  incm  sin(0 {-amp/2} {fin})
+Vinp    inps  incm  sin(0 {amp/2} {fin} {tdelay})
+Vinn    inns  incm  sin(0 {-amp/2} {fin} {tdelay})
 Rinp    inps  vinp  50
 Rinn    inns  vinn  50
 

@@ -985,23 +985,31 @@ blocks, which the converter benches have since replaced.
 5.19 Stress record of 16 cycles
    The stress bench ran 16 cycles in each of its six runs. After the
    period that the post script leaves out, the input peaks at 1.63 and
-   2.71 clock periods, both while the T/H tracks, and the samples at 2 and
-   3 periods lie beyond the end thresholds, so every comparator decides
-   both ways by the latching edge at 3.5 periods and its converter has
-   settled by the end of the fifth. The bench now records 5 cycles. Run
-   against each other at 2.625 V (``signoff sim signoff/adc.toml stress
-   --corner tt,slow_cold,fast_hot --at vdd=2.625 -j 2``, 16 cycles on
-   commit ab2d2af and 5 on commit 16c4d20), VCE and tail VDS moved by at
-   most 1.3 mV, and VBC fell by 10 to 14 mV, against 30 mV, a tenth of the
-   vce_max margin. The worst VBC sits at the T/H cascodes (XQ3, XQ4),
-   whose held samples reach only -0.47 and +0.67 of the input peak in the
-   shorter record. The six runs took 132.8 s of CPU in place of 300.6 s.
+   2.71 clock periods while the T/H tracks, the samples at 2 and 3 periods
+   lie beyond the end thresholds, so every comparator decides both ways by
+   the latching edge at 3.5 periods, and its converter has settled by the
+   end of the fifth. The bench now records 5 cycles. Run against each
+   other at 2.625 V (``signoff sim signoff/adc.toml stress --corner
+   tt,slow_cold,fast_hot --at vdd=2.625 -j 2``, 16 cycles on commit
+   ab2d2af and 5 on commit 16c4d20), VCE and tail VDS moved by at most
+   1.3 mV, but VBC fell by 10 to 14 mV. The worst VBC sits at the T/H
+   cascodes (XQ3, XQ4), and the held samples reached only -0.47 and +0.67
+   of the input peak in the shorter record, so the stack_vbc row read
+   0.3795 V at 2.375 V against 0.3939 V with 16 cycles. The six runs took
+   132.8 s of CPU in place of 300.6 s.
 
-   The stack headroom rows read the same bench at slow_cold, 2.375 V and
-   -20 C (``signoff sim signoff/adc.toml stress --corner slow_cold -j 2``
-   on commit 16c4d20): lowest tail VDS 0.3674 V against 0.25 V, and
-   highest base-collector voltage 0.3795 V against 0.65 V. The 16-cycle
-   record gave 0.3674 V and 0.3939 V there.
+   The sine now starts from zero 0.52 of a period into the run, so the
+   operating point still sees no input, and the T/H, which holds about
+   0.15 of a period after each bench edge, holds near the negative peak
+   at 2 periods, the positive peak at 3 and -0.88 of it at 4. On commit
+   bc5afee with that input (``signoff sim signoff/adc.toml stress -j 7``)
+   every run found its operating point and VBC came back to the 16-cycle
+   figures within 0.7 mV: 0.4050, 0.4053, 0.3982, 0.3987, 0.4118 and
+   0.4121 V at tt, slow_cold and fast_hot at -20 and 85 C, with VCE
+   unchanged. At slow_cold, 2.375 V and -20 C the stack rows read a
+   lowest tail VDS of 0.3678 V against 0.25 V and a highest
+   base-collector voltage of 0.3941 V against 0.65 V. The seven runs took
+   15 to 22 s each.
 
 5.20 Thresholds bench back on the KLU solver
    With the 48-cycle ramp the thresholds bench took 3.2 to 5.0 minutes a

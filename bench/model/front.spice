@@ -3,26 +3,13 @@
 * ============================================================================
 * The T/H drives the ladder, whose taps carry the fifteen preamplifiers of
 * the slices as loads. The bias and the clock buffer feed both blocks as in
-* the converter. The deck sets the bench clock sources ckps and ckns, the
-* input sources inps and inns, and fclk.
+* the converter. The deck brings the supplies, the clock and reference
+* sources and the input sources inps and inns.
 
 .include {root}/spice/clock_spine.spice
 .include {root}/spice/preamp.spice
 
-* supplies
-Vvcc    vcc    0  {vdd}
-Vdvdd   dvdd   0  {dvdd}
-
-* clock, 50 ohm a side
-Rckp    ckps   ckp  50
-Rckn    ckns   ckn  50
-
-* reference, 1 kohm source
-Vref    vrefs  0  0.5
-Rref    vrefs  vref  1k
-
 * input, 50 ohm a side
-Vincm   incm   0  1.65
 Rinp    inps   vinp  50
 Rinn    inns   vinn  50
 

@@ -8,24 +8,14 @@ held: held output of the T/H near 700 MHz, full scale
 .param fclk   = 1.5e9
 .param fin    = {fclk*15/32}
 .param amp    = 0.2
-.param tclk   = {1/fclk}
-.param tedge  = 30p
-.param ckcm   = 1.65
-.param ckamp  = 0.125
+
+.include {root}/bench/include/sources.spice
 .csparam tstop = {41*tclk}
-
 .include {root}/bench/model/front.spice
-
-* bench clock
-Vckp    ckps   0  pulse({ckcm-ckamp} {ckcm+ckamp} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-Vckn    ckns   0  pulse({ckcm+ckamp} {ckcm-ckamp} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 
 * full-scale sine
 Vinp    inps   incm  sin(0 {amp/2} {fin})
 Vinn    inns   incm  sin(0 {-amp/2} {fin})
-
-* clock frequency on a node, for the post scripts
-Vfclk   fclk_value  0  {fclk}
 
 .control
 set num_threads=1

@@ -6,27 +6,10 @@ sweep: thresholds of the whole converter from a DC sweep in track mode
 * sees the DC input less its threshold. Each threshold is read where the
 * preamplifier outputs of its slice cross.
 
-.param ckcm  = 1.65
-.param ckamp = 0.125
-
+.include {root}/bench/model/held_clock.spice
 .include {root}/spice/adc_core.spice
 
-* supplies
-Vvcc    vcc    0  {vdd}
-Vdvdd   dvdd   0  {dvdd}
-
-* clock held high, 50 ohm a side
-Vckp    ckps   0  {ckcm+ckamp}
-Vckn    ckns   0  {ckcm-ckamp}
-Rckp    ckps   ckp  50
-Rckn    ckns   ckn  50
-
-* reference, 1 kohm source
-Vref    vrefs  0  0.5
-Rref    vrefs  vref  1k
-
 * input, 50 ohm a side; the n side mirrors the p side about the common mode
-Vincm   incm   0  1.65
 Vin     inps   incm  0
 Einn    inns   incm  inps  incm  -1
 Rinp    inps   vinp  50

@@ -3,14 +3,8 @@ track: T/H gain, bandwidth and ladder thresholds in track mode
 * track.sp  T/H and ladder at DC and small signal, clock held high
 * ============================================================================
 
-.param ckcm  = 1.65
-.param ckamp = 0.125
-
+.include {root}/bench/model/held_clock.spice
 .include {root}/bench/model/front.spice
-
-* clock held high, so the T/H tracks
-Vckp    ckps   0  {ckcm+ckamp}
-Vckn    ckns   0  {ckcm-ckamp}
 
 * input; the n side mirrors the p side about the common mode
 Vin     inps   incm  dc 0 ac 0.5
