@@ -29,9 +29,9 @@ and estimated wire loads. The limits are the specification's and are held by
 adds DRC, LVS and a decision row on the slice alone.
 
 Each figure in the following table is from one run of `.ci/run` on a fresh clone of
-commit 7f11831 on 2026-12-21, with an empty HOME and nothing else running on 8 cores
+commit 6305d1e on 2026-12-21, with an empty HOME and nothing else running on 8 cores
 (`signoff run` SIGNOFF OPEN for `adc.toml`, only the logic's rows open, and SIGNOFF
-PASS for `slice.toml`; 554 s of wall time and 64 CPU-minutes). The worst figure is the one nearest
+PASS for `slice.toml`; 781 s of wall time and 90 CPU-minutes). The worst figure is the one nearest
 its limit, and the margin is its distance from that limit. The last column says where
 each figure comes from: the transistor circuit with the extracted slice, the
 schematic (the converter bench holds the CML-to-CMOS converter alone and no slice),
@@ -57,8 +57,8 @@ the extracted slice.
 | model_agreement (edge_error_lsb)| ≤ 0.25 LSB     | 0.0575              | 0.0599              | 0.0539              | 0.0599 LSB slow_cold, 0.190   | model       |
 | converter_stuck, 30 seeds (1)   | ≤ 0            | not a row           | 0                   | 0                   | 0, 0                          | schematic   |
 | converter_delay, 30 seeds (1)   | ≤ 250 ps       | not a row           | 197.1 to 238.3 ps   | 164.5 to 226.1 ps   | 238.3 ps slow_cold, 11.7 ps   | schematic   |
-| stack_tail_vds, 2.375 V, -20 C (1) | ≥ 0.25 V    | not a row           | 0.367 V             | not a row           | 0.367 V, 0.117 V              | extracted   |
-| stack_vbc, 2.375 V, -20 C (1)   | ≤ 0.65 V       | not a row           | 0.380 V             | not a row           | 0.380 V, 0.270 V              | extracted   |
+| stack_tail_vds, 2.375 V, -20 C (1) | ≥ 0.25 V    | not a row           | 0.368 V             | not a row           | 0.368 V, 0.118 V              | extracted   |
+| stack_vbc, 2.375 V, -20 C (1)   | ≤ 0.65 V       | not a row           | 0.394 V             | not a row           | 0.394 V, 0.256 V              | extracted   |
 | overdrive_2g, stretch (2)       | ≤ 0            | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0 (-20, 85 C)       | 0, printed only               | extracted   |
 
 Notes to the table:
