@@ -1001,8 +1001,8 @@ blocks, which the converter benches have since replaced.
    The sine now starts from zero 0.52 of a period into the run, so the
    operating point still sees no input, and the T/H, which holds about
    0.15 of a period after each bench edge, holds near the negative peak
-   at 2 periods, the positive peak at 3 and -0.88 of it at 4. On commit
-   bc5afee with that input (``signoff sim signoff/adc.toml stress -j 7``)
+   at 2 periods, the positive peak at 3 and -0.88 of it at 4. With the
+   deck of commit 6305d1e (``signoff sim signoff/adc.toml stress -j 7``)
    every run found its operating point and VBC came back to the 16-cycle
    figures within 0.7 mV: 0.4050, 0.4053, 0.3982, 0.3987, 0.4118 and
    0.4121 V at tt, slow_cold and fast_hot at -20 and 85 C, with VCE
