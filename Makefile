@@ -2,13 +2,17 @@
 # Makefile  builds logic views and slice layout, runs the converter
 # ============================================================================
 
-PYTHON   ?= python3
-PDK_ROOT ?= /opt/pdk
-CELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIBERTY  := $(CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CELLS    := $(CELL_LIB)/spice/sg13g2_stdcell.spice
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON        ?= python3
+PDK_ROOT      ?= /opt/pdk
+CELL_LIB      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY       := $(CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS         := $(CELL_LIB)/spice/sg13g2_stdcell.spice
+# The logic instantiates kit cells, so every Icarus compile of it reads the
+# cell models, as libraries so that only the cells used are elaborated.
+ICARUS_CELLS  := -l $(CELL_LIB)/verilog/sg13g2_stdcell.v -l $(CELL_LIB)/verilog/sg13g2_udp.v
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
+export PDK_ROOT
 
 .PHONY: all logic model layout plot sine test pytest signoff crossings clean
 
@@ -21,7 +25,7 @@ logic: build/logic/adc_logic build/logic/adc_logic_gates.spice build/stress/hbt_
 
 build/logic/adc_logic: rtl/adc_logic.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $< $(ICARUS_CELLS)
 
 build/logic/adc_logic.json: rtl/adc_logic.sv rtl/synth.tcl
 	@mkdir -p $(@D)
@@ -39,7 +43,7 @@ model: build/model/adc_model
 
 build/model/adc_model: model/adc_model_tb.sv model/adc_model.sv rtl/adc_logic.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ $^ $(ICARUS_CELLS)
 
 # ----------------------------------------------------------------------------
 # Slice layout

@@ -171,12 +171,27 @@ def write_parameters(path, gain, pole, cubic, levels, offsets):
             handle.write(f"jitter_seed {JITTER_SEED}\n")
 
 
+def cell_libraries():
+    """The kit's cell models, which the logic instantiates, as Icarus libraries."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise RecordError("PDK_ROOT is not set, so the kit's cell models are unknown")
+    folder = os.path.join(kit, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    options = []
+    for name in ("sg13g2_stdcell.v", "sg13g2_udp.v"):
+        path = os.path.join(folder, name)
+        if not os.path.isfile(path):
+            raise RecordError(f"{path}: file not found")
+        options += ["-l", path]
+    return options
+
+
 def compile_model(folder):
     image = os.path.join(folder, "adc_model.vvp")
     sources = [os.path.join(ROOT, "model", "adc_model_tb.sv"),
                os.path.join(ROOT, "model", "adc_model.sv"),
                os.path.join(ROOT, "rtl", "adc_logic.sv")]
-    result = subprocess.run(["iverilog", "-g2012", "-o", image] + sources,
+    result = subprocess.run(["iverilog", "-g2012", "-o", image] + sources + cell_libraries(),
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
         raise RecordError(f"iverilog: {result.stdout.strip()}")
