@@ -10,11 +10,12 @@ CELLS         := $(CELL_LIB)/spice/sg13g2_stdcell.spice
 # The logic instantiates kit cells, so every Icarus compile of it reads the
 # cell models, as libraries so that only the cells used are elaborated.
 ICARUS_CELLS  := -l $(CELL_LIB)/verilog/sg13g2_stdcell.v -l $(CELL_LIB)/verilog/sg13g2_udp.v
+LOGIC_NETLIST ?= build/logic/adc_logic_gates.v
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all logic model layout plot sine test pytest signoff crossings clean
+.PHONY: all logic logic-bench logic-reset model layout plot sine test pytest signoff crossings clean
 
 all: logic model layout sine
 
@@ -33,6 +34,14 @@ build/logic/adc_logic.json: rtl/adc_logic.sv rtl/synth.tcl
 
 build/logic/adc_logic_gates.spice: build/logic/adc_logic.json tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< $(CELLS) --top adc_logic --include $(CELLS) --output $@
+
+# Bench and reset test, as signoff runs them. LOGIC_NETLIST can name the
+# routed netlist in place of the synthesised one.
+logic-bench:
+	$(PYTHON) bench/logic/run_logic.py bench --folder build/logic/bench
+
+logic-reset: build/logic/adc_logic.json
+	$(PYTHON) bench/logic/run_logic.py reset --netlist $(LOGIC_NETLIST) --folder build/logic/reset
 
 # ----------------------------------------------------------------------------
 # Real-number model
