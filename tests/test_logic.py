@@ -48,6 +48,11 @@ def test_missing_bench_log_fails(tmp_path):
         run_logic.read_figures(str(tmp_path / "none.log"), run_logic.BENCH_FIGURES)
 
 
+def test_reset_log_known_answer():
+    figures = run_logic.read_figures(os.path.join(CASES, "reset_rtl.log"), run_logic.RESET_FIGURES)
+    assert figures == {"edges": 128, "unknown_outputs": 1}
+
+
 def test_reset_figures_keep_each_view():
     figures = run_logic.combine({"rtl": {"edges": 128, "unknown_outputs": 1},
                                  "gates": {"edges": 130, "unknown_outputs": 6}})
