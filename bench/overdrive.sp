@@ -24,8 +24,11 @@ overdrive: slice recovery from full scale to 1/2 LSB on the converter's clock
 * ----------------------------------------------------------------------------
 * Input pattern
 * ----------------------------------------------------------------------------
-* Four-cycle pattern +full, -half, -full, +half, from cycle 1 of the running
-* clock on. Cycles 2 to 13 are judged, three whole patterns. Cycle n is
+* Six-cycle pattern +full, -half, -full, +half, -full, +full, from cycle 1
+* of the running clock on. Cycles 2 to 13 are judged, two whole patterns.
+* The -half and +half cycles recover from full scale of the other sign, the
+* slowest decisions. The last two cycles swing full scale both ways, the
+* fastest decisions, so the launch times span both ends. Cycle n is
 * latched at (n + 1/2) tclk after the power-up. Each value is reached along
 * a straight line over the track phase before its sample, as the T/H output
 * follows its input, so the slice sees the new value only at its hold edge.
@@ -35,14 +38,18 @@ overdrive: slice recovery from full scale to 1/2 LSB on the converter's clock
 .param tstay = {tclk - tmove}
 .param tstep = {tclk/2 + tedge/2 + tlag}
 
-Vp0      p1    mid8  pulse(0 { full/2} {0*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
-Vp1      p2    p1    pulse(0 {-half/2} {1*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
-Vp2      p3    p2    pulse(0 {-full/2} {2*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
-Vp3      srcp  p3    pulse(0 { half/2} {3*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
-Vn0      n1    mid8  pulse(0 {-full/2} {0*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
-Vn1      n2    n1    pulse(0 { half/2} {1*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
-Vn2      n3    n2    pulse(0 { full/2} {2*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
-Vn3      srcn  n3    pulse(0 {-half/2} {3*tclk+tstep} {tmove} {tmove} {tstay} {4*tclk})
+Vp0      p1    mid8  pulse(0 { full/2} {0*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vp1      p2    p1    pulse(0 {-half/2} {1*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vp2      p3    p2    pulse(0 {-full/2} {2*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vp3      p4    p3    pulse(0 { half/2} {3*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vp4      p5    p4    pulse(0 {-full/2} {4*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vp5      srcp  p5    pulse(0 { full/2} {5*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vn0      n1    mid8  pulse(0 {-full/2} {0*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vn1      n2    n1    pulse(0 { half/2} {1*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vn2      n3    n2    pulse(0 { full/2} {2*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vn3      n4    n3    pulse(0 {-half/2} {3*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vn4      n5    n4    pulse(0 { full/2} {4*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
+Vn5      srcn  n5    pulse(0 {-full/2} {5*tclk+tstep} {tmove} {tmove} {tstay} {6*tclk})
 
 .control
 set num_threads=1
@@ -67,8 +74,10 @@ let clock = v(ckcp15) - v(ckcn15)
 * half a period later. A value within 20 % of dvdd from the middle counts as
 * wrong, because the register could take either. Every failed measure, and
 * every latching edge later than the start of the next input move, sets
-* missing, and then no figure is printed. A wrong 1/2 LSB decision leaves
-* its delay unmeasured, and then only the delay is not printed.
+* missing, and then no figure is printed. A wrong decision on a toggling
+* cycle leaves its delay and launch unmeasured, and then only those are not
+* printed. The launch is the t crossing less the ckl crossing that reads it,
+* so it is negative when t settles ahead of ckl.
 let vhalf   = dvddc / 2
 let vhigh   = 0.8 * dvddc
 let vlow    = 0.2 * dvddc
@@ -76,11 +85,13 @@ let wrong   = 0
 let missing = 0
 let nodelay = 0
 let delay   = 0
+let early   = 1
+let late    = -1
 let n = 2
 while n < ncycles
-  let phase = (n - 1) % 4
+  let phase = (n - 1) % 6
   let expect = 0
-  if (phase = 0) | (phase = 3)
+  if (phase = 0) | (phase = 3) | (phase = 5)
     let expect = 1
   end
 
@@ -110,8 +121,9 @@ while n < ncycles
     let wrong = wrong + 1
   end
 
-  * t toggles on every 1/2 LSB cycle
-  if (phase = 1) | (phase = 3)
+  * t toggles on every cycle but the +full after +full and the -full
+  * after -half
+  if (phase = 1) | (phase = 3) | (phase = 4) | (phase = 5)
     let tcross = -1
     meas tran tcross when v(t)=$&vhalf cross=1 td=$&tlatch
     if (tcross < tlatch) | (tcross > tlatch + tclk)
@@ -121,8 +133,14 @@ while n < ncycles
         let nodelay = nodelay + 1
       end
     else
-      if tcross - tlatch > delay
+      if ((phase = 1) | (phase = 3)) & (tcross - tlatch > delay)
         let delay = tcross - tlatch
+      end
+      if tcross - tcapture < early
+        let early = tcross - tcapture
+      end
+      if tcross - tcapture > late
+        let late = tcross - tcapture
       end
     end
   end
@@ -138,7 +156,7 @@ end
 * level is read an eighth of a period before the clock crossing that ends
 * its phase, ahead of the clock edge.
 let m = ncycles - 6
-let m = m - ((m - 1) % 4)
+let m = m - ((m - 1) % 6)
 let tfrom = (m + 0.25) * tclk
 let tm_rise = -1
 let tm_fall = -1
@@ -188,6 +206,8 @@ let swing_master_latch = 1000 * abs(mp_b - mn_b)
 let swing_slave_pass   = 1000 * abs(sp_b - sn_b)
 let swing_slave_hold   = 1000 * abs(sp_c - sn_c)
 let delay_ps = 1e12 * delay
+let early_ps = 1e12 * early
+let late_ps  = 1e12 * late
 let edge_ps  = 1e12 * t_rise
 if t_fall > t_rise
   let edge_ps = 1e12 * t_fall
@@ -203,11 +223,14 @@ else
   echo "latch_swing_mv = $&swing_slave_hold"
   echo "clock_edge_ps = $&edge_ps"
   if nodelay > 0
-    echo "overdrive: $&nodelay wrong 1/2 LSB decisions, no delay"
+    echo "overdrive: $&nodelay wrong toggling decisions, no delay or launch"
   else
     echo "decision_delay_ps = $&delay_ps"
+    echo "launch_early_ps = $&early_ps"
+    echo "launch_late_ps = $&late_ps"
   end
 end
+write overdrive.raw v(t) v(ckl) v(ckcp15) v(ckcn15) v(xdut.xms.mp) v(xdut.xms.mn) v(xdut.sp) v(xdut.sn)
 rusage time totiter
 .endc
 

@@ -1,6 +1,6 @@
 power: both rails of the converter with its logic as gates
 * ============================================================================
-* power.sp  supply power at 1.5 GS/s with a near-700 MHz input
+* power.sp  supply power at 1.5 GS/s, codes checked
 * ============================================================================
 * The logic has a supply of its own, at 0 V in the operating point and up to
 * dvdd over the first period. Powered at the operating point, its gates made
@@ -47,7 +47,8 @@ Cc0     code0  0  10f
 set num_threads=1
 * KLU solver, about a quarter less CPU (design note 5.13)
 option klu
-save ckl code0 i(vvcc) i(vdvdd) i(vdlogic)
+save ckl dvdd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++    code0 code1 code2 code3 fclk_value i(vvcc) i(vdvdd) i(vdlogic)
 tran 5p $&tstop
 
 * the logic clock must run and the code must move
@@ -70,5 +71,9 @@ echo "vcc_mw = $&vcc_mw"
 echo "dvdd_mw = $&dvdd_mw"
 echo "logic_mw = $&logic_mw"
 echo "total_mw = $&total_mw"
+
+* each code against its thermometer (bench/post/capture.py)
+write power.raw ckl dvdd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++     code0 code1 code2 code3 fclk_value
 .endc
 .end
