@@ -17,7 +17,7 @@ all: logic model layout sine
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
-logic: build/logic/adc_logic build/logic/adc_logic_gates.spice build/stress/hbt_nodes.txt
+logic: build/logic/adc_logic build/logic/adc_logic_gates.spice build/logic/thermometer_load.spice build/stress/hbt_nodes.txt
 
 build/logic/adc_logic: rtl/adc_logic.sv
 	@mkdir -p $(@D)
@@ -29,6 +29,17 @@ build/logic/adc_logic.json: rtl/adc_logic.sv rtl/synth.tcl
 
 build/logic/adc_logic_gates.spice: build/logic/adc_logic.json tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< $(CELLS) --top adc_logic --include $(CELLS) --output $@
+
+build/logic/adc_logic_gates.v: build/logic/adc_logic.json
+
+# The converter bench carries the heaviest thermometer line. Its wire is
+# 100 um of Metal2 at the ihp-sg13g2 flow platform's 0.169 fF/um. Point
+# GATES at the routed netlist once the flow has one.
+GATES ?= build/logic/adc_logic_gates.v
+
+build/logic/thermometer_load.spice: $(GATES) tools/thermometer_load.py
+	$(PYTHON) tools/thermometer_load.py $(GATES) --liberty $(LIBERTY) --cells $(CELLS) \
+	    --wire-um 100 --wire-ff-per-um 0.169 --output $@
 
 # ----------------------------------------------------------------------------
 # Real-number model

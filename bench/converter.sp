@@ -51,9 +51,9 @@ XCwsn    sn    0     cparasitic c=15f
 
 Xdata    sp    sn    vbn   vcc   dvdd  0     t     cml2cmos
 
-* register input and thermometer wire
-XCwt     t     0     cparasitic c=10f
-Xreg     regq  regqn 0     t     dvdd  dvdd  0     sg13g2_dfrbp_1
+* thermometer line and its gate inputs, the logic's most heavily loaded
+* input, from the gate netlist (make logic)
+.include ../build/logic/thermometer_load.spice
 
 * ----------------------------------------------------------------------------
 * Clock converter
