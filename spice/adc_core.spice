@@ -62,22 +62,26 @@ Xs13     tp13 tn13 ckcp13 ckcn13 vbn vcc dvdd gnd t13 slice
 Xs14     tp14 tn14 ckcp14 ckcn14 vbn vcc dvdd gnd t14 slice
 Xs15     tp15 tn15 ckcp15 ckcn15 vbn vcc dvdd gnd t15 slice
 
-* thermometer lines, 100 um each with three vote gate inputs
-XCwt1    t1    gnd cparasitic c=20f
-XCwt2    t2    gnd cparasitic c=20f
-XCwt3    t3    gnd cparasitic c=20f
-XCwt4    t4    gnd cparasitic c=20f
-XCwt5    t5    gnd cparasitic c=20f
-XCwt6    t6    gnd cparasitic c=20f
-XCwt7    t7    gnd cparasitic c=20f
-XCwt8    t8    gnd cparasitic c=20f
-XCwt9    t9    gnd cparasitic c=20f
-XCwt10   t10   gnd cparasitic c=20f
-XCwt11   t11   gnd cparasitic c=20f
-XCwt12   t12   gnd cparasitic c=20f
-XCwt13   t13   gnd cparasitic c=20f
-XCwt14   t14   gnd cparasitic c=20f
-XCwt15   t15   gnd cparasitic c=20f
+* thermometer lines
+* Each capacitor is the wire alone, 100 um of Metal2 at the 0.169 fF/um of
+* the ihp-sg13g2 flow platform. The logic's gate inputs (up to 15 fF a line)
+* load the lines only in decks that carry the logic as gates, and are
+* missing where the logic runs through d_cosim.
+XCwt1    t1    gnd cparasitic c=17f
+XCwt2    t2    gnd cparasitic c=17f
+XCwt3    t3    gnd cparasitic c=17f
+XCwt4    t4    gnd cparasitic c=17f
+XCwt5    t5    gnd cparasitic c=17f
+XCwt6    t6    gnd cparasitic c=17f
+XCwt7    t7    gnd cparasitic c=17f
+XCwt8    t8    gnd cparasitic c=17f
+XCwt9    t9    gnd cparasitic c=17f
+XCwt10   t10   gnd cparasitic c=17f
+XCwt11   t11   gnd cparasitic c=17f
+XCwt12   t12   gnd cparasitic c=17f
+XCwt13   t13   gnd cparasitic c=17f
+XCwt14   t14   gnd cparasitic c=17f
+XCwt15   t15   gnd cparasitic c=17f
 XCwckl   ckl    gnd cparasitic c=15f     $ logic clock line, about 100 um
 
 .ends adc_array
