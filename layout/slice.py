@@ -399,6 +399,7 @@ Y_DIODE     = Y_LATCH - PITCH_MIRROR - 0.90
 Y_GATE      = -1.62
 Y_DA        = -4.7
 Y_DB        = -3.3
+Y_DB_PAIR   = -4.1
 Y_JOG       = -12.3
 
 
@@ -464,8 +465,8 @@ def draw_converter(drawing):
 
     # steering pair, bulk on s
     pair_y = -5.0
-    stripes_6, _ = drawing.mos("pmosHV", 6.0, 0.4, centre - 2.3, pair_y, 2)
-    stripes_7, _ = drawing.mos("pmosHV", 6.0, 0.4, centre + 0.34, pair_y, 2)
+    stripes_6, gate_6 = drawing.mos("pmosHV", 3.0, 0.4, centre - 2.3, pair_y, 2)
+    stripes_7, gate_7 = drawing.mos("pmosHV", 3.0, 0.4, centre + 0.34, pair_y, 2)
     for stripe in (stripes_6[0], stripes_6[2], stripes_7[0], stripes_7[2]):
         drawing.box("metal1", stripe - 0.08, pair_y - 0.75, stripe + 0.08, pair_y + 0.5)
     drawing.hwire("metal1", centre - 3.9, stripes_7[2], pair_y - 0.6)
@@ -474,9 +475,12 @@ def draw_converter(drawing):
     drawing.box("nwell", centre - 4.64, pair_y - 0.62, centre + 2.92, pair_y + 3.62)
     drawing.via(centre, pair_y - 0.6, "metal1", "metal3")
     drawing.via(stripes_6[1], Y_DA, "metal1", "metal2")
-    drawing.via(stripes_7[1], Y_DB, "metal1", "metal2")
+    drawing.via(stripes_7[1], Y_DB_PAIR, "metal1", "metal2")
+    drawing.vwire("metal2", stripes_7[1], Y_DB_PAIR, Y_DB)
     drawing.via(stripes_6[1], Y_GATE)
     drawing.via(stripes_7[1], Y_GATE)
+    drawing.vwire("metal1", stripes_6[1], gate_6[1] + 0.05, Y_GATE)
+    drawing.vwire("metal1", stripes_7[1], gate_7[1] + 0.05, Y_GATE)
     drawing.hwire("metal2", lane_p, stripes_6[1], Y_GATE)
     drawing.hwire("metal2", stripes_7[1], lane_n, Y_GATE)
 
@@ -512,8 +516,36 @@ def draw_converter(drawing):
         drawing.vwire("metal3", drain, drain_top, y_line)
         drawing.via(drain, y_line, "metal2", "metal3")
 
+    draw_feed_forward(drawing, centre, lane_p, lane_n, stripes_7[1])
     draw_comparator(drawing, comparator, stripes_6[1], stripes_7[1])
     return right
+
+
+def draw_feed_forward(drawing, centre, lane_p, lane_n, x_db):
+    """gp to db and gn to da, each a MIM over the pair and comparator with
+    its bottom plate on the gate lane and its top plate dropped to the
+    drain line on Metal3."""
+    y_drop, y_lanes = -2.4, 2.0
+    for x_cap, x_drop, y_line, lane, x_bottom in (
+            (centre - 3.0, centre + 1.1, Y_DB, lane_p, centre - 5.2),
+            (centre + 7.0, centre + 9.0, Y_DA, lane_n, centre + 14.1)):
+        drawing.pcell("cmim", {"w": "5u", "l": "11.8u"}, x_cap, 0.0)
+
+        # bottom plate: Metal4 from the lane, up to a Metal5 tab
+        drawing.hwire("metal4", lane, x_bottom, y_lanes)
+        drawing.pcell("via_stack", {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+                      x_bottom, y_lanes)
+        drawing.hwire("metal5", x_bottom, x_cap + 2.5, y_lanes, 0.62)
+
+        # top plate: TopMetal1 straight down out of the MIM, then Metal3
+        drawing.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                                    "vt1_columns": 1, "vt1_rows": 1}, x_drop, y_drop)
+        drawing.box("topmetal1", x_drop - 0.82, y_drop - 0.82, x_drop + 0.82, 0.5)
+        drawing.vwire("metal3", x_drop, y_drop, y_line)
+        drawing.via(x_drop, y_line, "metal2", "metal3")
+
+    # db starts at the pair drain, just right of its drop
+    drawing.hwire("metal2", centre + 1.1, x_db, Y_DB)
 
 
 def draw_comparator(drawing, x, x_da, x_db):
@@ -524,11 +556,11 @@ def draw_comparator(drawing, x, x_da, x_db):
 
     # PMOS: pm diode, x pull-up, output
     stripes_13, gate_13 = drawing.mos("pmos", 1.8, 0.13, x + 0.4, top - 1.8)
-    stripes_15, gate_15 = drawing.mos("pmos", 3.2, 0.13, x + 2.1, top - 3.2)
-    stripes_17, gate_17 = drawing.mos("pmos", 2.4, 0.13, x + 3.8, top - 2.4)
+    stripes_15, gate_15 = drawing.mos("pmos", 2.7, 0.13, x + 2.1, top - 2.7)
+    stripes_17, gate_17 = drawing.mos("pmos", 4.0, 0.13, x + 3.8, top - 4.0)
 
     # NMOS: output, db mirror, db diode, da diode, da mirror
-    stripes_16, gate_16 = drawing.mos("nmos", 1.4, 0.13, x + 5.3, top - 1.4)
+    stripes_16, gate_16 = drawing.mos("nmos", 2.5, 0.13, x + 5.3, top - 2.5)
     stripes_14, gate_14 = drawing.mos("nmos", 1.5, 0.13, x + 6.5, top - 1.5)
     stripes_11, gate_11 = drawing.mos("nmos", 0.5, 0.13, x + 7.7, top - 0.5)
     stripes_10, gate_10 = drawing.mos("nmos", 0.5, 0.13, x + 8.9, top - 0.5)

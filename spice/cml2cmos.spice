@@ -49,11 +49,20 @@ XM4   pr    pr    vcc   vcc  sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.
 XM5   s     pr    vcc   vcc  sg13_hv_pmos w=30u l=1u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
 
 * pair
-* The bulk is tied to s to keep the common source low. At slow_cold the
-* 0.27 V of gate difference steers 75 % of the tail. The kit's shortest
-* thick-oxide PMOS keeps the gate charge low.
-XM6   da    gp    s     s    sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XM7   db    gn    s     s    sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* The bulk is tied to s to keep the common source low. The kit's shortest
+* thick-oxide PMOS at 3 um keeps the gate small against the feed-forward
+* capacitors. It steers less of the tail than 6 um did, but took 18 ps off
+* the delay at slow_cold and 85 C.
+XM6   da    gp    s     s    sg13_hv_pmos w=3u l=0.4u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM7   db    gn    s     s    sg13_hv_pmos w=3u l=0.4u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+
+* feed-forward
+* Each gate drives the opposite drain through 88 fF, so a drain moves with
+* the gates before its diode current has changed. Both drains are low
+* impedance, so there is no gain and no loop, and the capacitors carry no
+* DC. They took 88 ps off the delay at slow_cold and 85 C.
+XC3   da    gn    cap_cmim w=5u l=11.8u
+XC4   db    gp    cap_cmim w=5u l=11.8u
 
 * bleeds
 * 0.3 unit (15 uA) from each drain, so the mirrors copy only the current
@@ -72,12 +81,12 @@ XM11  db    db    gnd   gnd  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * ----------------------------------------------------------------------------
 
 * da up to dvdd
-* 1:3, then 1:1.8 in the PMOS mirror. The pull-up gain is the higher one
-* because the output inverter needs x well above the middle of dvdd at
-* slow_cold.
+* 1:3, then 1:1.5 in the PMOS mirror. The pull-up path has the extra
+* mirror, so its gain is trimmed until the two x edges come out equal at
+* slow_cold and 85 C.
 XM12  pm    da    gnd   gnd  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM13  pm    pm    dvdd  dvdd sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XM15  x     pm    dvdd  dvdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XM15  x     pm    dvdd  dvdd sg13_lv_pmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 
 * db down
 XM14  x     db    gnd   gnd  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -86,8 +95,10 @@ XM14  x     db    gnd   gnd  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p 
 * Output inverter
 * ----------------------------------------------------------------------------
 
-* a register input and its wire, or the logic clock line, 13 to 25 fF
-XM16  out   x     gnd   gnd  sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-XM17  out   x     dvdd  dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* A thermometer line with its gate inputs is 32 fF. One stage is sized for
+* it, because a second inverter costs about 50 ps at slow_cold and 85 C,
+* more than the lighter x node saves.
+XM16  out   x     gnd   gnd  sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM17  out   x     dvdd  dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends cml2cmos
