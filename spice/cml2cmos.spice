@@ -20,7 +20,8 @@ XQ2   vcc   inn   fn    gnd  npn13G2 Nx=1
 
 * second drop
 * Two VBE put the pair gates near 0.42 and 0.69 V at slow_cold, which leaves
-* the PMOS tail 0.61 V of drain to source. One drop leaves it 0.06 V.
+* the PMOS tail 0.37 to 0.40 V of drain to source with the 3 um pair, enough
+* for 141 uA against 145 uA with the 6 um pair. One drop leaves it nothing.
 XQ3   fp    fp    gp    gnd  npn13G2 Nx=1
 XQ4   fn    fn    gn    gnd  npn13G2 Nx=1
 
