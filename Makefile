@@ -23,14 +23,12 @@ build/logic/adc_logic: rtl/adc_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-build/logic/adc_logic.json: rtl/adc_logic.sv rtl/synth.tcl
+build/logic/adc_logic.json build/logic/adc_logic_gates.v &: rtl/adc_logic.sv rtl/synth.tcl
 	@mkdir -p $(@D)
 	LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 
 build/logic/adc_logic_gates.spice: build/logic/adc_logic.json tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< $(CELLS) --top adc_logic --include $(CELLS) --output $@
-
-build/logic/adc_logic_gates.v: build/logic/adc_logic.json
 
 # The converter bench carries the heaviest thermometer line. Its wire is
 # 100 um of Metal2 at the ihp-sg13g2 flow platform's 0.169 fF/um. Point
