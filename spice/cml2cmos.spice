@@ -58,10 +58,10 @@ XM6   da    gp    s     s    sg13_hv_pmos w=3u l=0.4u ng=2 as=1.02p ad=0.57p ps=
 XM7   db    gn    s     s    sg13_hv_pmos w=3u l=0.4u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
 * feed-forward
-* Each gate drives the opposite drain through 88 fF, so a drain moves with
-* the gates before its diode current has changed. Both drains are low
-* impedance, so there is no gain and no loop, and the capacitors carry no
-* DC. They took 88 ps off the delay at slow_cold and 85 C.
+* Each gate drives the other side's drain through 88 fF, so a drain moves
+* with the gates before its diode current has changed. Nothing returns from
+* the drains to the gates, so the capacitors close no loop, and they carry
+* no DC. They took 88 ps off the delay at slow_cold and 85 C.
 XC3   da    gn    cap_cmim w=5u l=11.8u
 XC4   db    gp    cap_cmim w=5u l=11.8u
 
