@@ -64,6 +64,13 @@ def test_liberty_functions():
     assert thermometer_load.evaluate("(A|B)&!C", {"A": 0, "B": 1, "C": 0}) == 1
 
 
+def test_routed_netlist_names(tmp_path):
+    status, output = run(tmp_path, "routed.v")
+    assert status == 0
+    assert "therm[2] of" in output.read_text()
+    assert instances(output)[0] == "Xt_load1 t_load1_y dvdd t 0 dvdd 0 aoi21"
+
+
 # failures
 
 def test_missing_netlist_fails(tmp_path, capsys):

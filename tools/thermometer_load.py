@@ -73,12 +73,12 @@ def read_netlist(path, top=None):
         declaration = DECLARATION.match(statement)
         if declaration:
             kind, _, high, low, names = declaration.groups()
+            if kind != "input":
+                continue
             for name in names.split(","):
                 name = name.strip().lstrip("\\")
                 if not re.fullmatch(r"[^\s\[\]]+", name):
                     raise LoadError(f"{path}: cannot read declaration '{statement}'")
-                if kind != "input":
-                    continue
                 if high is None:
                     inputs.add(name)
                 else:
