@@ -22,13 +22,13 @@ all: logic model layout sine
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
-logic: build/logic/adc_logic build/logic/adc_logic_gates.spice build/stress/hbt_nodes.txt
+logic: build/logic/adc_logic build/logic/adc_logic_gates.spice build/logic/thermometer_load.spice build/stress/hbt_nodes.txt
 
 build/logic/adc_logic: rtl/adc_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $< $(ICARUS_CELLS)
 
-build/logic/adc_logic.json: rtl/adc_logic.sv rtl/synth.tcl
+build/logic/adc_logic.json build/logic/adc_logic_gates.v &: rtl/adc_logic.sv rtl/synth.tcl
 	@mkdir -p $(@D)
 	LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 
@@ -42,6 +42,15 @@ logic-bench:
 
 logic-reset: build/logic/adc_logic.json
 	$(PYTHON) bench/logic/run_logic.py reset --netlist $(LOGIC_NETLIST) --folder build/logic/reset
+
+# The converter bench carries the heaviest thermometer line. Its wire is
+# 100 um of Metal2 at the ihp-sg13g2 flow platform's 0.169 fF/um. Point
+# GATES at the routed netlist once the flow has one.
+GATES ?= build/logic/adc_logic_gates.v
+
+build/logic/thermometer_load.spice: $(GATES) tools/thermometer_load.py
+	$(PYTHON) tools/thermometer_load.py $(GATES) --liberty $(LIBERTY) --cells $(CELLS) \
+	    --wire-um 100 --wire-ff-per-um 0.169 --output $@
 
 # ----------------------------------------------------------------------------
 # Real-number model

@@ -53,21 +53,21 @@ Xs12     tp12 tn12 ckcp12 ckcn12 vbn vcc dvdd 0 t12 slice
 Xs13     tp13 tn13 ckcp13 ckcn13 vbn vcc dvdd 0 t13 slice
 Xs14     tp14 tn14 ckcp14 ckcn14 vbn vcc dvdd 0 t14 slice
 Xs15     tp15 tn15 ckcp15 ckcn15 vbn vcc dvdd 0 t15 slice
-XCwt1    t1    0 cparasitic c=20f
-XCwt2    t2    0 cparasitic c=20f
-XCwt3    t3    0 cparasitic c=20f
-XCwt4    t4    0 cparasitic c=20f
-XCwt5    t5    0 cparasitic c=20f
-XCwt6    t6    0 cparasitic c=20f
-XCwt7    t7    0 cparasitic c=20f
-XCwt8    t8    0 cparasitic c=20f
-XCwt9    t9    0 cparasitic c=20f
-XCwt10   t10   0 cparasitic c=20f
-XCwt11   t11   0 cparasitic c=20f
-XCwt12   t12   0 cparasitic c=20f
-XCwt13   t13   0 cparasitic c=20f
-XCwt14   t14   0 cparasitic c=20f
-XCwt15   t15   0 cparasitic c=20f
+XCwt1    t1    0 cparasitic c=17f
+XCwt2    t2    0 cparasitic c=17f
+XCwt3    t3    0 cparasitic c=17f
+XCwt4    t4    0 cparasitic c=17f
+XCwt5    t5    0 cparasitic c=17f
+XCwt6    t6    0 cparasitic c=17f
+XCwt7    t7    0 cparasitic c=17f
+XCwt8    t8    0 cparasitic c=17f
+XCwt9    t9    0 cparasitic c=17f
+XCwt10   t10   0 cparasitic c=17f
+XCwt11   t11   0 cparasitic c=17f
+XCwt12   t12   0 cparasitic c=17f
+XCwt13   t13   0 cparasitic c=17f
+XCwt14   t14   0 cparasitic c=17f
+XCwt15   t15   0 cparasitic c=17f
 XCwckl   ckl   0 cparasitic c=15f
 
 * supply pins by position: bias vcc 3, clock_buffer vcc 7 and dvdd 8,
