@@ -15,7 +15,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all logic logic-bench logic-reset model layout plot sine test pytest signoff crossings clean
+.PHONY: all logic logic-bench logic-reset model layout plot datasheet sine test pytest signoff crossings clean
 
 all: logic model layout sine
 
@@ -75,6 +75,11 @@ build/layout/slice.gds: layout/slice.py
 	TMPDIR=$(abspath build/layout/pcells) $(PYTHON) layout/slice.py $@
 
 plot: doc/slice_layout.png
+
+# Tables and curves of the datasheet from the last signoff run of adc.toml.
+# RUN names that run in the tables, for example RUN="the CI run of 1234abc".
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/adc --name "$(RUN)"
 
 doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
