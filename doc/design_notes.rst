@@ -334,6 +334,32 @@ blocks, which the converter benches have since replaced.
    it found the point. The count reaches the post script as
    ``${SIGNOFF_CYCLES:-48}`` instead.
 
+4.12 Code read in a glitch of the logic as gates
+   The power bench checked only that ckl ran and that code0 moved. It now
+   reads every thermometer bit and code bit once a logic clock period, each
+   at the middle of the widest gap between that bus's changes, and compares
+   each code with the code that the vote and encoder give for the
+   thermometer before it (``bench/post/capture.py``). On the synthesised
+   netlist of the first landing, whose Gray-to-binary conversion was three
+   XORs in series after the retiming register, the code bits changed at
+   phases spread over 59 to 647 ps after the ckl edge at tt, the widest
+   quiet gap was 86 ps, and code0 stood at 0.874 V in that gap in two of
+   the cycles, so the check failed before it counted a code. The XORs are
+   now two kit XOR levels placed by hand on every code bit (review R16),
+   and the netlist is the routed one.
+
+4.13 Supply probes slowed the power transient
+   Reading the supply current of each block needs a probe on its supply
+   pins, and ngspice's probes reach only instances at the top level. With
+   the blocks of adc_core placed one by one in the power bench and 37
+   probes on their vcc and dvdd pins, the 26-period transient at tt had
+   taken 11.7 minutes of CPU when it was stopped, against 3.0 minutes for
+   the same deck without the probes. The probes now sit in a bench of their
+   own (``bench/power_blocks.sp``) that finds the operating point only, in
+   31 s, and the power bench keeps the clocked total, the logic and the
+   code check. The CML blocks draw their tail currents whether the clock
+   runs or not. A test holds the bench's connections to those of adc_core.
+
 5 Corners, mismatch and layout
 ------------------------------
 
@@ -1025,6 +1051,96 @@ blocks, which the converter benches have since replaced.
    none. The bench now selects KLU. Should a later change lose that point
    again, Sparse is the way back.
 
+5.21 Converter delay of 259 to 341 ps at slow_cold and 85 C
+   The converter of note 5.9 took 214.2 to 279.5 ps at slow_cold and 85 C
+   over 30 seeds in its own bench, five of them beyond the 250 ps of the
+   converter_delay row, against 197.1 to 238.3 ps at -20 C. Once the bench
+   carried the logic's most heavily loaded thermometer input (16.9 fF of
+   wire and five gate inputs of 14.6 fF of the synthesised netlist, in
+   place of 10 fF and one register input), it took 259.4 to 340.6 ps there
+   and every seed missed the row. The pull-up of x passes through two
+   mirrors and had 1.8 times the gain of the pull-down, so the falling x
+   edge waited for the pm node, and the 3.8 um of inverter gate on x slowed
+   both edges. At ss, 85 C and 1.14 V a thin-oxide inverter of 1/2 um took
+   48 ps into one of 3/6 um from a 30 ps ramp, so a second output stage
+   costs more than it saves.
+
+   Each drain of the steering pair is now driven from the other side's gate
+   through an 88 fF MIM capacitor (gn to da, gp to db), so the drains move
+   with the gates before the diode currents have changed. The capacitors
+   carry no DC and nothing returns from the drains to the gates, so the
+   converter still has no positive feedback. The pair is 3 um wide instead
+   of 6 um, which gives the capacitors the larger share of the drain node.
+   The PMOS mirror gain is 1:1.5 instead of 1:1.8, where the two x edges
+   come out equal, and the output inverter is 2.5/4 um for the 32 fF line.
+
+   The attempts are given in the following table. A figure is the delay of
+   the converter bench at slow_cold and 85 C with the converter replaced
+   and run directly in ngspice, (a) in seed 5 of the old bench with 20 fF
+   more on the output, or (b) in the new bench without mismatch, and a
+   range is over its 30 seeds. Power is that of the data converter in the
+   tt deck of the new bench, averaged over four data periods, against
+   1.341 mW for the old converter.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Delay (ps)
+        - Power (mW)
+      * - Old converter
+        - (a) 346.7, (b) 284.9
+        - 1.341
+      * - Inverter of 0.4 to 1.5 um on x, then 2 to 4 um, mirrors swapped
+        - (a) 304.5 to 365.3
+        - not taken
+      * - Three inverters
+        - (a) 380.8 and 393.6
+        - not taken
+      * - One inverter of 1 to 3 um NMOS and 4 to 6 um PMOS
+        - (a) 311.4 to 325.4
+        - not taken
+      * - Pull-up 1:1.33, inverter 2/4 um
+        - (a) 260.9, (b) 286.8, 251.6 to 341.0
+        - 1.320
+      * - Mirrors 1:4.5 and 1:6
+        - (a) 252.0 and 254.4
+        - 1.514 and 1.736
+      * - Output NMOS and PMOS on two comparator nodes
+        - (b) 233.7 to 305.2
+        - 1.48
+      * - Mirrors, inverter, bleeds, diodes and sinks searched at 1.341 mW
+        - (b) 246.6 at best
+        - 1.334
+      * - Feed-forward 37, 54 and 73 fF, 6 um pair
+        - (b) 220.0, 218.7, 206.0; 54 fF: 207.1 to 262.4
+        - 1.33 to 1.34
+      * - Feed-forward 88 fF, pair 5, 4 and 3 um
+        - (b) 196.1, 189.2, 187.0; 5 um: 194.6 to 235.7; 3 um: 183.3 to 225.7
+        - 1.305 to 1.330
+      * - As above, capacitors 5 by 11.8 um, pair junction areas drawn (now)
+        - (b) 187.9, 182.0 to 218.7
+        - 1.306
+
+   The following table gives the converter bench over 30 seeds, from
+   ``signoff sim signoff/adc.toml converter --corner CORNER`` on commit
+   ee8d88e, with the synthesised netlist's thermometer load. No edge was
+   stuck.
+
+   =========  ===============  ===============
+   Corner     -20 C (ps)       85 C (ps)
+   =========  ===============  ===============
+   slow_cold  162.7 to 197.5   182.0 to 218.7
+   fast_hot   102.5 to 135.9   116.4 to 162.4
+   =========  ===============  ===============
+
+   With 20 fF more on the output, the two slowest seeds at slow_cold and
+   85 C took 254.4 and 250.3 ps, about 1.8 ps a femtofarad. Settled at tt,
+   the converter draws 379.6 uA from vcc and 243.2 or 332.6 uA from dvdd,
+   1.296 mW against 1.303 mW before. The slice's decision delay in the
+   overdrive bench fell from 242 to 326 ps to 142 to 230 ps over the
+   corners, so the launch times of the thermometer moved too (review R23).
+
 6 Slice layout
 --------------
 
@@ -1088,6 +1204,15 @@ slice configuration on the extracted layout, unless a note says otherwise.
    instantiated in the deck itself. The bench now saves the extracted
    names. The offset and overdrive benches, which hold the slice at the top
    of the deck, keep the schematic's names.
+
+6.7 TopMetal1 of the feed-forward capacitors
+   The first drawing of the converter of note 5.21 joined each new top
+   plate to its via stack by a TopMetal1 strip 0.27 um high along the
+   plate's lower edge, and ran one drop 0.18 um beside the MIM. DRC found
+   three TopMetal1 widths under 1.64 um (TM1.a) and one TopMetal1 within
+   0.6 um of a MIM (MIM.e). Each top plate now leaves its MIM straight down
+   through a drop 1.64 um wide inside the MIM's width, as the bypass
+   capacitors do, and DRC and LVS of the slice pass.
 
 7 Model
 -------
