@@ -171,11 +171,24 @@ def write_parameters(path, gain, pole, cubic, levels, offsets):
             handle.write(f"jitter_seed {JITTER_SEED}\n")
 
 
+def cell_models():
+    """The kit's Verilog cell models, which the logic's delay line needs."""
+    folder = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+                          "sg13g2_stdcell", "verilog")
+    paths = [os.path.join(folder, name) for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
+    for path in paths:
+        if not os.path.isfile(path):
+            raise RecordError(f"{path}: cell models not found")
+    return paths
+
+
 def compile_model(folder):
     image = os.path.join(folder, "adc_model.vvp")
     sources = [os.path.join(ROOT, "model", "adc_model_tb.sv"),
                os.path.join(ROOT, "model", "adc_model.sv"),
                os.path.join(ROOT, "rtl", "adc_logic.sv")]
+    for path in cell_models():
+        sources += ["-l", path]
     result = subprocess.run(["iverilog", "-g2012", "-o", image] + sources,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:

@@ -5,6 +5,8 @@ yosys -import
 
 set liberty $::env(LIBERTY)
 
+# the delay line and output XORs are kit cells
+read_liberty -lib $liberty
 read_slang rtl/adc_logic.sv
 synth -top adc_logic -flatten
 dfflibmap -liberty $liberty
@@ -14,4 +16,3 @@ hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 stat -liberty $liberty
 
 write_json build/logic/adc_logic.json
-write_verilog -noattr build/logic/adc_logic_gates.v
