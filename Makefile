@@ -7,28 +7,43 @@ PDK_ROOT ?= /opt/pdk
 CELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(CELL_LIB)/spice/sg13g2_stdcell.spice
+MODELS   := -l $(CELL_LIB)/verilog/sg13g2_stdcell.v -l $(CELL_LIB)/verilog/sg13g2_udp.v
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic model layout plot sine test pytest signoff crossings clean
+.PHONY: all logic synth flow model layout plot sine test pytest signoff crossings clean
 
 all: logic model layout sine
 
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
-logic: build/logic/adc_logic build/logic/adc_logic_gates.spice build/stress/hbt_nodes.txt
+# The logic's clock delay line and output XORs are kit cells, so every
+# Icarus build takes the kit's cell models. Icarus warns about their
+# specify blocks, which it does not use here; the warnings go to a log.
+logic: build/logic/adc_logic build/flow/adc_logic_gates.spice build/stress/hbt_nodes.txt
 
 build/logic/adc_logic: rtl/adc_logic.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $< $(MODELS) 2> $@.log || (cat $@.log; exit 1)
+
+# synthesis alone, for a quick cell count
+synth: build/logic/adc_logic.json
 
 build/logic/adc_logic.json: rtl/adc_logic.sv rtl/synth.tcl
 	@mkdir -p $(@D)
 	LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 
-build/logic/adc_logic_gates.spice: build/logic/adc_logic.json tools/gates_to_spice.py
-	$(PYTHON) tools/gates_to_spice.py $< $(CELLS) --top adc_logic --include $(CELLS) --output $@
+# ----------------------------------------------------------------------------
+# Stock flow
+# ----------------------------------------------------------------------------
+# Routes the logic, times it at the slow and fast Liberty corners, runs the
+# gate-level SDF check and writes the SPICE netlist that the power bench
+# includes.
+flow: build/flow/adc_logic_gates.spice
+
+build/flow/adc_logic_gates.spice: rtl/adc_logic.sv rtl/adc_logic.sdc $(wildcard flow/*) tools/gates_to_spice.py
+	flow/run.sh build/flow
 
 # ----------------------------------------------------------------------------
 # Real-number model
@@ -39,7 +54,7 @@ model: build/model/adc_model
 
 build/model/adc_model: model/adc_model_tb.sv model/adc_model.sv rtl/adc_logic.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ $^ $(MODELS) 2> $@.log || (cat $@.log; exit 1)
 
 # ----------------------------------------------------------------------------
 # Slice layout

@@ -1,5 +1,5 @@
 # ============================================================================
-# conftest.py  import path for the bench post scripts
+# conftest.py  import paths for the bench, tool and flow scripts
 # ============================================================================
 import os
 import sys
@@ -7,3 +7,4 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "flow"))

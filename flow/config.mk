@@ -1,0 +1,68 @@
+# ============================================================================
+# config.mk  stock flow settings for the converter logic
+# ============================================================================
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+REPO_DIR := $(abspath $(FLOW_DIR)/..)
+
+export DESIGN_NAME        = adc_logic
+export PLATFORM           = ihp-sg13g2
+export VERILOG_FILES      = $(REPO_DIR)/rtl/adc_logic.sv
+export SDC_FILE           = $(REPO_DIR)/rtl/adc_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# A sweep of the delay line passes its cell counts; the RTL defaults hold
+# otherwise.
+export VERILOG_TOP_PARAMS = $(strip \
+    $(if $(CLOCK_LONG_CELLS),CLOCK_LONG_CELLS $(CLOCK_LONG_CELLS)) \
+    $(if $(CLOCK_SHORT_CELLS),CLOCK_SHORT_CELLS $(CLOCK_SHORT_CELLS)))
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# The power ring needs a core of 100 um or more, 20 um inside the die.
+export DIE_AREA          = 0 0 140 140
+export CORE_AREA         = 20 20 120 120
+export PLACE_DENSITY     = 0.35
+export MAKE_TRACKS       = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL     = $(FLOW_DIR)/fastroute.tcl
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/dont_touch.tcl
+
+# Port buffers would add 0.12 ns at the slow corner to every input path,
+# and the 5 % derate on that and on the matching clock delay costs margin
+# that the capture window does not have.
+export DONT_BUFFER_PORTS = 1
+
+# ----------------------------------------------------------------------------
+# Clock tree and repair
+# ----------------------------------------------------------------------------
+# Liberty's fanout limit of 8 binds the clock tree too. Timing is repaired
+# once, after the tree is built, in POST_CTS_TCL.
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export LOGIC_SDC              = $(SDC_FILE)
+
+# The hold repair inserts only whole fixes. With the present launch window
+# no fix to zero fits the setup slack at the slow corner, so the repair
+# aims 0.1 ns short of it, and it pads with the short delay cell and
+# buffers, because the long delay cells (0.4 to 0.6 ns at the slow corner)
+# fit nowhere.
+export HOLD_SLACK_MARGIN     ?= -0.1
+export DONT_USE_CELLS         = sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+export SETUP_SLACK_MARGIN     = 0.0
+
+# ----------------------------------------------------------------------------
+# Route and finish
+# ----------------------------------------------------------------------------
+# Decap cells break rule M1.b, so the rows are filled with fill cells only.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export OR_SEED    = 7
+export NUM_CORES  = 2
