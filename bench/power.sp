@@ -28,7 +28,7 @@ Rinn    inns  vinn  50
 * Converter and logic
 * ----------------------------------------------------------------------------
 .include ../spice/adc_core.spice
-.include ../build/logic/adc_logic_gates.spice
+.include ../build/flow/adc_logic_gates.spice
 
 Xadc    vinp vinn ckp ckn vref vcc dvdd 0
 +       t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ckl adc_core

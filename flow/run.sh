@@ -9,8 +9,11 @@ out=${1:-${SIGNOFF_DIR:-$repo/build/flow}}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 export TMPDIR=/tmp
-: "${FLOW_HOME:?FLOW_HOME must point at the stock flow}"
-: "${PDK_ROOT:?PDK_ROOT must point at the kits}"
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+for path in "$FLOW_HOME/Makefile" "$PDK_ROOT/ihp-sg13g2"; do
+    [ -e "$path" ] || { echo "flow: $path not found" >&2; exit 1; }
+done
 
 results=$out/orfs/results/ihp-sg13g2/adc_logic/base
 libs=$FLOW_HOME/platforms/ihp-sg13g2/lib
