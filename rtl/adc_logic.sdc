@@ -9,8 +9,9 @@
 # thermometer bit, earliest and latest over the slow and fast corners: the
 # converter benches' decision and clock converter delays plus a mismatch
 # allowance. These two values are placeholders until the converter benches
-# give them. After a change, rerun the flow and, if a slack is negative,
-# choose the delay line again (design notes, logic timing).
+# give them. After a change, flow/sweep.sh reruns the flow over delay line
+# lengths, and the best row sets the counts in the RTL (design notes,
+# logic timing).
 set launch_min 0.28
 set launch_max 0.55
 

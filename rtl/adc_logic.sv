@@ -20,11 +20,11 @@ module adc_logic #(
     logic [3:0]  gray_retime;
 
     // logic clock delay line
-    // Kit delay cells, of the kind that pads the short data paths, so that
-    // the clock follows the data over corners: long cells (dlygate4sd3)
-    // first, then short ones (dlygate4sd1) to trim. The flow holds every
-    // cell under clock_delay with dont_touch, and both counts are chosen
-    // from the flow's setup and hold slack (design notes, logic timing).
+    // The clock passes long kit delay cells (dlygate4sd3) and then short ones
+    // (dlygate4sd1), the kind the flow pads short data paths with, so that
+    // it follows the data over corners. The flow holds every cell under
+    // clock_delay with dont_touch. Both counts are chosen from the flow's
+    // setup and hold slack (design notes, logic timing).
     localparam int CLOCK_STAGES = CLOCK_LONG_CELLS + CLOCK_SHORT_CELLS;
 
     logic [CLOCK_STAGES:0] clock_tap;
