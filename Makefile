@@ -18,7 +18,7 @@ all: logic model layout sine
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
-# The logic's clock delay line and output XORs are kit cells, so every
+# The logic's retiming delay line and output XORs are kit cells, so every
 # Icarus build takes the kit's cell models. Icarus warns about their
 # specify blocks, which it does not use here; the warnings go to a log.
 logic: build/logic/adc_logic build/flow/adc_logic_gates.spice build/stress/hbt_nodes.txt

@@ -10,11 +10,12 @@ export VERILOG_FILES      = $(REPO_DIR)/rtl/adc_logic.sv
 export SDC_FILE           = $(REPO_DIR)/rtl/adc_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# A sweep of the delay line passes its cell counts; the RTL defaults hold
+# A sweep of the retiming line passes its cell counts; the RTL defaults hold
 # otherwise.
 export VERILOG_TOP_PARAMS = $(strip \
-    $(if $(CLOCK_LONG_CELLS),CLOCK_LONG_CELLS $(CLOCK_LONG_CELLS)) \
-    $(if $(CLOCK_SHORT_CELLS),CLOCK_SHORT_CELLS $(CLOCK_SHORT_CELLS)))
+    $(if $(RETIME_LONG_CELLS),RETIME_LONG_CELLS $(RETIME_LONG_CELLS)) \
+    $(if $(RETIME_MEDIUM_CELLS),RETIME_MEDIUM_CELLS $(RETIME_MEDIUM_CELLS)) \
+    $(if $(RETIME_SHORT_CELLS),RETIME_SHORT_CELLS $(RETIME_SHORT_CELLS)))
 
 # ----------------------------------------------------------------------------
 # Corners
@@ -46,16 +47,23 @@ export DONT_BUFFER_PORTS = 1
 # once, after the tree is built, in POST_CTS_TCL.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
+
+# The tree is built for clk alone, with the retiming line's first cell as
+# a sink beside the capture registers. Latency balancing and dummy loads
+# are turned off, because the builder would otherwise pad the capture
+# registers' branch to match the line and take the skew away.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+    -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+    -no_insertion_delay -dont_use_dummy_load -clk_nets clk
 export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_CTS_TCL            = $(FLOW_DIR)/pre_cts.tcl
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export LOGIC_SDC              = $(SDC_FILE)
 
-# The hold repair inserts only whole fixes. With the present launch window
-# no fix to zero fits the setup slack at the slow corner, so the repair
-# aims 0.1 ns short of it, and it pads with the short delay cell and
-# buffers, because the long delay cells (0.4 to 0.6 ns at the slow corner)
-# fit nowhere.
-export HOLD_SLACK_MARGIN     ?= -0.1
+# Short paths between the registers are padded by the hold repair with the
+# short delay cell and buffers. The long delay cells (0.4 to 0.6 ns at the
+# slow corner) fit nowhere. The margin is chosen with flow/sweep.sh.
+export HOLD_SLACK_MARGIN     ?= 0.0
 export DONT_USE_CELLS         = sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 export SETUP_SLACK_MARGIN     = 0.0
 
@@ -65,4 +73,4 @@ export SETUP_SLACK_MARGIN     = 0.0
 # Decap cells break rule M1.b, so the rows are filled with fill cells only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED    = 7
-export NUM_CORES  = 2
+export NUM_CORES ?= 2

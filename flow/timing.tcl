@@ -35,6 +35,10 @@ report_checks -path_delay min -group_path_count 5 -format full_clock_expanded \
     -fields {slew cap input_pins} -digits 4 > $out/paths_${corner}_hold.txt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/drv_${corner}.txt
 
+# The earliest sink is a capture register and the latest a Gray register,
+# whose difference is the retiming skew.
+report_clock_latency -digits 4 > $out/latency_${corner}.txt
+
 # ----------------------------------------------------------------------------
 # Slack and code window
 # ----------------------------------------------------------------------------

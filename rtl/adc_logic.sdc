@@ -5,15 +5,16 @@
 # ----------------------------------------------------------------------------
 # Launch times
 # ----------------------------------------------------------------------------
-# Time from the ckl rising edge at the clk port to the change of a
-# thermometer bit, earliest and latest over the slow and fast corners: the
-# converter benches' decision and clock converter delays plus a mismatch
-# allowance. These two values are placeholders until the converter benches
-# give them. After a change, flow/sweep.sh reruns the flow over delay line
-# lengths, and the best row sets the counts in the RTL (design notes,
+# Time from a ckl rising edge at the clk port to the change of a
+# thermometer bit that the next edge reads, earliest and latest. The
+# overdrive bench with the extracted slice puts the settled bit 0.324 to
+# 0.418 ns after the edge over every corner and both temperatures, and
+# 0.06 ns of mismatch allowance is added on each side. After a change,
+# flow/sweep.sh reruns the flow over retiming line lengths and hold
+# margins, and the best row sets the counts in the RTL (design notes,
 # logic timing).
-set launch_min 0.28
-set launch_max 0.55
+set launch_min 0.26
+set launch_max 0.48
 
 # ----------------------------------------------------------------------------
 # Clock
@@ -40,12 +41,14 @@ set_input_delay -clock clk -max $launch_max [get_ports {therm[*]}]
 # ----------------------------------------------------------------------------
 # Code outputs
 # ----------------------------------------------------------------------------
-# The code of edge n changes between 0.35 ns and 2.0 ns after that edge at
+# The code of edge n changes between 0.35 ns and 2.5 ns after that edge at
 # the port, over both corners and any delay line the sweep chooses, which
-# the two values below bound. Both are negative because the code settles
-# after the next edge. The window that holds at one corner is far narrower,
-# and the flow prints it for each corner as the earliest and latest change.
-set code_max -1.3333
+# the two values below bound. The Gray register's clock runs later than
+# clk by the retiming line, and the code follows it. Both values are
+# negative because the code settles after the next edge. The window that
+# holds at one corner is far narrower, and the flow prints it for each
+# corner as the earliest and latest change.
+set code_max -1.8333
 set code_min -0.35
 set_output_delay -clock clk -max $code_max [get_ports {code[*]}]
 set_output_delay -clock clk -min $code_min [get_ports {code[*]}]

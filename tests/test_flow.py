@@ -149,7 +149,7 @@ def test_port_wires_become_cells():
     with open(os.path.join(CASES, "routed.sdf")) as handle:
         sdf = gate_sim.plain_sdf(handle.read())
     netlist, sdf = gate_sim.port_wires(netlist, sdf, gate_sim.PORTS)
-    assert "clock_delay_0__short_cell_stage  (.A(port_wire_0)" in netlist
+    assert "retime_delay_0__short_cell_stage  (.A(port_wire_0)" in netlist
     assert ".B(port_wire_2)" in netlist and ".A(port_wire_3)" in netlist
     assert " port_wire port_wire_3_cell (.A(therm[2]), .X(port_wire_3));" in netlist
     assert "(IOPATH A X (0.0410:0.0410:0.0410) (0.0360:0.0360:0.0360))" in sdf
@@ -170,14 +170,14 @@ def routed_module():
     return {"modules": {"adc_logic": {
         "ports": {"therm": {"direction": "input", "bits": [2, 3], "offset": 1},
                   "clk": {"direction": "input", "bits": [4]}},
-        "netnames": {"_00_": {"bits": [5]}, "clock_tap[1]": {"bits": [6]}},
+        "netnames": {"_00_": {"bits": [5]}, "retime_tap[1]": {"bits": [6]}},
         "cells": {"u1": {"type": "inv", "connections": {"A": [3], "Y": [5]}},
                   "u2": {"type": "inv", "connections": {"A": [4], "Y": [6]}}}}}}
 
 
 def test_spef_lumped_capacitance():
     wires = gates_to_spice.read_spef(os.path.join(CASES, "routed.spef"))
-    assert wires["clock_tap[1]"] == pytest.approx(0.5e-15)
+    assert wires["retime_tap[1]"] == pytest.approx(0.5e-15)
     assert wires["therm[2]"] == pytest.approx(4e-15)
 
 
@@ -189,7 +189,7 @@ def test_gates_port_order_and_wires():
     assert lines[0] == ".subckt adc_logic clk therm2 therm1 dvdd gnd"
     assert "Xu1 n00 therm2 dvdd gnd inv" in lines
     assert "Cwire0 n00 gnd 2e-15" in lines
-    assert "Cwire1 clock_tap_1 gnd 5e-16" in lines
+    assert "Cwire1 retime_tap_1 gnd 5e-16" in lines
     assert "Cwire2 therm2 gnd 4e-15" in lines
 
 
