@@ -63,7 +63,7 @@ export LOGIC_SDC              = $(SDC_FILE)
 # Short paths between the registers are padded by the hold repair with the
 # short delay cell and buffers. The long delay cells (0.4 to 0.6 ns at the
 # slow corner) fit nowhere. The margin is chosen with flow/sweep.sh.
-export HOLD_SLACK_MARGIN     ?= 0.0
+export HOLD_SLACK_MARGIN     ?= 0.03
 export DONT_USE_CELLS         = sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 export SETUP_SLACK_MARGIN     = 0.0
 
