@@ -10,46 +10,58 @@ CELLS         := $(CELL_LIB)/spice/sg13g2_stdcell.spice
 # The logic instantiates kit cells, so every Icarus compile of it reads the
 # cell models, as libraries so that only the cells used are elaborated.
 ICARUS_CELLS  := -l $(CELL_LIB)/verilog/sg13g2_stdcell.v -l $(CELL_LIB)/verilog/sg13g2_udp.v
-LOGIC_NETLIST ?= build/logic/adc_logic_gates.v
+LOGIC_NETLIST ?= build/flow/adc_logic.v
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all logic logic-bench logic-reset model layout plot datasheet sine test pytest signoff crossings clean
+.PHONY: all logic logic-bench logic-reset synth flow model layout plot datasheet sine test pytest signoff crossings clean
 
 all: logic model layout sine
 
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
-logic: build/logic/adc_logic build/logic/adc_logic_gates.spice build/logic/thermometer_load.spice build/stress/hbt_nodes.txt
+# The logic's retiming delay line and output XORs are kit cells, so every
+# Icarus build takes the kit's cell models. Icarus warns about their
+# specify blocks, which it does not use here; the warnings go to a log.
+logic: build/logic/adc_logic build/flow/adc_logic_gates.spice build/logic/thermometer_load.spice build/stress/hbt_nodes.txt
 
 build/logic/adc_logic: rtl/adc_logic.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $< $(ICARUS_CELLS)
+	iverilog -g2012 -o $@ $< $(ICARUS_CELLS) 2> $@.log || (cat $@.log; exit 1)
+
+# synthesis alone, for a quick cell count
+synth: build/logic/adc_logic.json
 
 build/logic/adc_logic.json build/logic/adc_logic_gates.v &: rtl/adc_logic.sv rtl/synth.tcl
 	@mkdir -p $(@D)
 	LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 
-build/logic/adc_logic_gates.spice: build/logic/adc_logic.json tools/gates_to_spice.py
-	$(PYTHON) tools/gates_to_spice.py $< $(CELLS) --top adc_logic --include $(CELLS) --output $@
+# ----------------------------------------------------------------------------
+# Stock flow
+# ----------------------------------------------------------------------------
+# Routes the logic, times it at the slow and fast Liberty corners, runs the
+# gate-level SDF check and writes the SPICE netlist that the power bench
+# includes.
+flow: build/flow/adc_logic_gates.spice
 
-# Bench and reset test, as signoff runs them. LOGIC_NETLIST can name the
-# routed netlist in place of the synthesised one.
+build/flow/adc_logic_gates.spice build/flow/adc_logic.v &: rtl/adc_logic.sv rtl/adc_logic.sdc $(wildcard flow/*) tools/gates_to_spice.py
+	flow/run.sh build/flow
+
+# Bench and reset test, as signoff runs them. The reset test runs the RTL
+# and the routed netlist.
 logic-bench:
 	$(PYTHON) bench/logic/run_logic.py bench --folder build/logic/bench
 
-logic-reset: build/logic/adc_logic.json
+logic-reset: $(LOGIC_NETLIST)
 	$(PYTHON) bench/logic/run_logic.py reset --netlist $(LOGIC_NETLIST) --folder build/logic/reset
 
-# The converter bench carries the heaviest thermometer line. Its wire is
-# 100 um of Metal2 at the ihp-sg13g2 flow platform's 0.169 fF/um. Point
-# GATES at the routed netlist once the flow has one.
-GATES ?= build/logic/adc_logic_gates.v
-
-build/logic/thermometer_load.spice: $(GATES) tools/thermometer_load.py
-	$(PYTHON) tools/thermometer_load.py $(GATES) --liberty $(LIBERTY) --cells $(CELLS) \
+# The converter bench carries the heaviest thermometer line of the routed
+# logic. Its wire is 100 um of Metal2 at the ihp-sg13g2 flow platform's
+# 0.169 fF/um.
+build/logic/thermometer_load.spice: $(LOGIC_NETLIST) tools/thermometer_load.py
+	$(PYTHON) tools/thermometer_load.py $(LOGIC_NETLIST) --liberty $(LIBERTY) --cells $(CELLS) \
 	    --wire-um 100 --wire-ff-per-um 0.169 --output $@
 
 # ----------------------------------------------------------------------------
@@ -61,7 +73,7 @@ model: build/model/adc_model
 
 build/model/adc_model: model/adc_model_tb.sv model/adc_model.sv rtl/adc_logic.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^ $(ICARUS_CELLS)
+	iverilog -g2012 -o $@ $^ $(ICARUS_CELLS) 2> $@.log || (cat $@.log; exit 1)
 
 # ----------------------------------------------------------------------------
 # Slice layout
