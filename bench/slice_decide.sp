@@ -56,11 +56,9 @@ XCtn     inn    0     cparasitic c=50f
 * ----------------------------------------------------------------------------
 Xdut     inp    inn   ckcp  ckcn  vbn  vcc  dvdd  0  t  slice
 
-* thermometer line and three voting gate inputs
-XCwt     t      0     cparasitic c=20f
-Xvote1   vote1  t     dvdd  0     sg13g2_inv_1
-Xvote2   vote2  t     dvdd  0     sg13g2_inv_1
-Xvote3   vote3  t     dvdd  0     sg13g2_inv_1
+* thermometer line and the logic's heaviest input on it, from the routed
+* netlist (tools/thermometer_load.py)
+.include ../build/logic/thermometer_load.spice
 
 .csparam fclkc    = {fclk}
 .csparam ncyclesc = {ncycles}
