@@ -150,11 +150,43 @@ def wrong_codes(words, samples, latency=LATENCY, settle=SETTLE):
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
+def unconditional_paths(text):
+    """Cell models with every specify path made unconditional.
+
+    Icarus drops an ifnone path that is edge-sensitive, as every such path
+    in the kit is, and then honours the conditional ones alone. An input
+    whose conditions are all false (a22oi's A2 with B1 low) would switch
+    its output with no delay. Each path is kept once without its
+    condition, so that it takes the SDF's plain IOPATH for that pin pair.
+    """
+    condition = re.compile(r"^\s*(if\s*\(.*\)|ifnone)\s*$")
+    lines = []
+    block = None
+    removed = 0
+    for line in text.splitlines(keepends=True):
+        stripped = line.strip()
+        if stripped == "specify":
+            block = set()
+        elif stripped == "endspecify":
+            block = None
+        elif block is not None:
+            if condition.match(line):
+                removed += 1
+                continue
+            if stripped.startswith("("):
+                if stripped in block:
+                    continue
+                block.add(stripped)
+        lines.append(line)
+    return "".join(lines), removed
+
+
 def cell_models(folder):
     """Run-time copies of the kit's cell models at a 1 ps precision."""
     source = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
                           "sg13g2_stdcell", "verilog")
     copies = []
+    conditions = 0
     for name in ("sg13g2_stdcell.v", "sg13g2_udp.v"):
         path = os.path.join(source, name)
         if not os.path.isfile(path):
@@ -163,10 +195,14 @@ def cell_models(folder):
             text = handle.read()
         # The models' 10 ps precision would round every SDF delay.
         text = re.sub(r"`timescale\s+1ns\s*/\s*10ps", "`timescale 1ns/1ps", text)
+        text, removed = unconditional_paths(text)
+        conditions += removed
         copy = os.path.join(folder, name)
         with open(copy, "w") as handle:
             handle.write(text)
         copies.append(copy)
+    if conditions == 0:
+        raise SimulationError(f"{source}: no conditional specify path found")
     return copies
 
 
@@ -209,12 +245,55 @@ def port_wires(netlist, sdf, ports):
     netlist = netlist.replace("endmodule", "".join(declarations) + "endmodule")
     sdf = "\n".join(kept[:-1] + cells + [")"]) + "\n"
     # Icarus reads neither the header's operating triples nor conditional
-    # paths, so both go. Each conditional arc also has a plain IOPATH.
+    # paths, so both go. The plain IOPATH that every conditional arc must
+    # also have then times the pin pair, as in unconditional_paths.
     sdf = re.sub(r"^\s*\((VOLTAGE|PROCESS|TEMPERATURE) .*\n", "", sdf, flags=re.MULTILINE)
-    sdf = re.sub(r"^\s*\(COND [^\n]*\n\s*\(IOPATH [^\n]*\)\)\n", "", sdf, flags=re.MULTILINE)
+    sdf = plain_arcs(sdf)
+    return netlist, sdf
+
+
+def plain_arcs(sdf):
+    """SDF without its conditional arcs, each checked for a plain one."""
+    conditional = re.compile(r"^\s*\(COND [^\n]*\n\s*\(IOPATH ([^\n]*)\)\)\n", re.MULTILINE)
+    plain = re.compile(r"^\s*\(IOPATH (\S+) (\S+) ", re.MULTILINE)
+    cells = re.split(r"(?=^\s*\(CELL\b)", sdf, flags=re.MULTILINE)
+    kept = []
+    for cell in cells:
+        pairs = [tuple(arc.split()[:2]) for arc in conditional.findall(cell)]
+        cell = conditional.sub("", cell)
+        missing = set(pairs) - set(plain.findall(cell))
+        if missing:
+            instance = re.search(r"\(INSTANCE\s+([^)]*)\)", cell)
+            where = instance.group(1) if instance else "?"
+            raise SimulationError(f"SDF: {where} has a conditional arc "
+                                  f"{' '.join(sorted(missing)[0])} with no plain IOPATH")
+        kept.append(cell)
+    sdf = "".join(kept)
     if "(COND" in sdf:
         raise SimulationError("SDF: a conditional path was left")
-    return netlist, sdf
+    return sdf
+
+
+def unplaced_loads(netlist, sdf):
+    """SDF without the interconnects to cells that the netlist leaves out.
+
+    The routed netlist omits cells without logic, such as the antenna
+    diodes that load the unread capture outputs, while the SDF still times
+    the wires to them. A missing cell that the SDF times as well is an
+    error.
+    """
+    instances = set(re.findall(r"^\s*\S+\s+(\S+)\s*\(", netlist, flags=re.MULTILINE))
+    timed = set(re.findall(r"\(INSTANCE\s+([^)\s]+)\s*\)", sdf))
+    pattern = re.compile(r"^\s*\(INTERCONNECT\s+\S+\s+(\S+)\.[A-Za-z0-9_]+\s.*\)\s*$")
+    kept = []
+    for line in sdf.splitlines(keepends=True):
+        match = pattern.match(line)
+        if match and match.group(1) not in instances:
+            if match.group(1) in timed:
+                raise SimulationError(f"SDF: {match.group(1)} is timed but not in the netlist")
+            continue
+        kept.append(line)
+    return "".join(kept)
 
 
 def plain_name(name):
@@ -271,7 +350,9 @@ def simulate(folder, netlist, sdc, seed):
         source = os.path.join(folder, f"adc_logic_{corner}.sdf")
         try:
             with open(source) as handle:
-                text, sdf_text = port_wires(plain_netlist(routed), plain_sdf(handle.read()), PORTS)
+                netlist_text = plain_netlist(routed)
+                sdf_text = unplaced_loads(netlist_text, plain_sdf(handle.read()))
+                text, sdf_text = port_wires(netlist_text, sdf_text, PORTS)
         except OSError as error:
             raise SimulationError(f"{source}: {error}") from error
         sdf = os.path.join(sim, f"adc_logic_{corner}.sdf")

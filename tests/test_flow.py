@@ -164,6 +164,63 @@ def test_port_wires_pin_not_found():
         gate_sim.port_wires("module adc_logic;\n wire a;\nendmodule\n", sdf, gate_sim.PORTS)
 
 
+def test_unconditional_paths_once_each():
+    with open(os.path.join(CASES, "conditional_cell.v")) as handle:
+        text, removed = gate_sim.unconditional_paths(handle.read())
+    assert removed == 4
+    assert "if (" not in text and "ifnone" not in text
+    assert text.count("(posedge A2 => (Y : A2))") == 1
+    assert text.count("(posedge B1 => (Y : B1))") == 1
+    assert text.count("(posedge B2 => (Y : B2))") == 1
+
+
+def test_unconditional_paths_nothing_to_remove():
+    text = "module m;\n specify\n  (A => Y) = (0.0,0.0);\n endspecify\nendmodule\n"
+    assert gate_sim.unconditional_paths(text) == (text, 0)
+
+
+def sdf_cell(arcs):
+    return (' (CELL\n  (CELLTYPE "sg13g2_a22oi_1")\n  (INSTANCE _50_)\n  (DELAY\n'
+            '   (ABSOLUTE\n' + arcs + '   )\n  )\n )\n')
+
+
+def test_plain_arcs_drop_conditions():
+    sdf = sdf_cell("    (IOPATH A2 Y (0.15::0.15) (0.12::0.12))\n"
+                   "    (COND A1 == 1'b1 && B1 == 1'b1\n"
+                   "     (IOPATH A2 Y (0.15::0.15) (0.12::0.12)))\n")
+    kept = gate_sim.plain_arcs(sdf)
+    assert "COND" not in kept and kept.count("(IOPATH A2 Y") == 1
+
+
+def test_plain_arcs_missing_plain_arc():
+    sdf = sdf_cell("    (IOPATH A1 Y (0.13::0.13) (0.13::0.13))\n"
+                   "    (COND (A1 == 1'b1 && B1 == 1'b1)\n"
+                   "     (IOPATH A2 Y (0.15::0.15) (0.12::0.12)))\n")
+    with pytest.raises(gate_sim.SimulationError, match="_50_ has a conditional arc A2 Y"):
+        gate_sim.plain_arcs(sdf)
+
+
+LOADS_NETLIST = (" sg13g2_dfrbp_1 capture_1__bit_register (.Q(a), .Q_N(b));\n"
+                 " sg13g2_nand2_1 vote_1__lower_pair (.A(a), .B(c), .Y(d));\n")
+
+
+def interconnect(end):
+    return (f"    (INTERCONNECT capture_1__bit_register.Q_N {end}.A "
+            f"(0.0001:0.0001:0.0001) (0.0001:0.0001:0.0001))\n")
+
+
+def test_unplaced_loads_dropped():
+    sdf = interconnect("vote_1__lower_pair") + interconnect("capture_1__inverted_unread_load")
+    kept = gate_sim.unplaced_loads(LOADS_NETLIST, sdf)
+    assert kept == interconnect("vote_1__lower_pair")
+
+
+def test_unplaced_loads_timed_cell_fails():
+    sdf = interconnect("vote_2__lower_pair") + "  (INSTANCE vote_2__lower_pair)\n"
+    with pytest.raises(gate_sim.SimulationError, match="timed but not in the netlist"):
+        gate_sim.unplaced_loads(LOADS_NETLIST, sdf)
+
+
 # routed SPICE netlist
 
 def routed_module():
