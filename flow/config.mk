@@ -15,7 +15,8 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_TOP_PARAMS = $(strip \
     $(if $(RETIME_LONG_CELLS),RETIME_LONG_CELLS $(RETIME_LONG_CELLS)) \
     $(if $(RETIME_MEDIUM_CELLS),RETIME_MEDIUM_CELLS $(RETIME_MEDIUM_CELLS)) \
-    $(if $(RETIME_SHORT_CELLS),RETIME_SHORT_CELLS $(RETIME_SHORT_CELLS)))
+    $(if $(RETIME_SHORT_CELLS),RETIME_SHORT_CELLS $(RETIME_SHORT_CELLS)) \
+    $(if $(RETIME_TRIM_CELLS),RETIME_TRIM_CELLS $(RETIME_TRIM_CELLS)))
 
 # ----------------------------------------------------------------------------
 # Corners
@@ -60,9 +61,11 @@ export PRE_CTS_TCL            = $(FLOW_DIR)/pre_cts.tcl
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export LOGIC_SDC              = $(SDC_FILE)
 
-# Short paths between the registers are padded by the hold repair with the
-# short delay cell and buffers. The long delay cells (0.4 to 0.6 ns at the
-# slow corner) fit nowhere. The margin is chosen with flow/sweep.sh.
+# The thermometer inputs carry their own delay cells in the RTL, and the
+# hand-placed vote and encoder leave no short path between the registers,
+# so the hold repair has nothing to pad at the sweep's best row. It may
+# use the short delay cell and buffers, never the long delay cells (0.4
+# to 0.6 ns at the slow corner). The margin is chosen with flow/sweep.sh.
 export HOLD_SLACK_MARGIN     ?= 0.03
 export DONT_USE_CELLS         = sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 export SETUP_SLACK_MARGIN     = 0.0
