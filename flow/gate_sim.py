@@ -158,6 +158,9 @@ def unconditional_paths(text):
     whose conditions are all false (a22oi's A2 with B1 low) would switch
     its output with no delay. Each path is kept once without its
     condition, so that it takes the SDF's plain IOPATH for that pin pair.
+    That arc holds the slowest of the conditions (0.117 against 0.085 ns
+    on an o21ai's B1 at the slow corner), so a short path runs here up to
+    that spread slower than at its fastest, and hold rests on the STA.
     """
     condition = re.compile(r"^\s*(if\s*\(.*\)|ifnone)\s*$")
     lines = []
