@@ -1262,3 +1262,116 @@ CORNER -j 1`` on commit 7bbf662 unless a note says otherwise.
    Its cause was not found. It is of the size and sign of the ramp shift
    in note 4.11. Against the clocked thresholds the model's edges would
    read 0.173, 0.172 and 0.193 LSB, inside the specification's 0.25 LSB.
+
+8 Logic
+-------
+
+The logic is routed by the stock flow (``flow/run.sh``) and timed one
+Liberty corner at a time from its own parasitics with a 5 % derate. The runs
+named here are that script, ``flow/sweep.sh`` (one flow run a point, about a
+minute each) and ``signoff sim signoff/adc.toml flow`` on the commits given.
+
+8.1 XORs chained after the retiming register
+   Written as a balanced tree, code[0] was still mapped by synthesis as
+   code[1] XOR g0, three levels, which put the code 3.2 ns after the clock at
+   the slow corner with the first delay line. The XORs are now kit cells
+   placed by hand. Every code bit passes exactly two, those with fewer Gray
+   inputs through XORs with one input held low, so the bits change within
+   0.6 ns of each other at slow and 0.25 ns at fast.
+
+8.2 Delay line a period long
+   dlygate4sd3_1 takes 0.57 to 0.61 ns at the slow corner, so three of them
+   put the registers 1.8 ns behind the port. A line of one dlygate4sd2 or
+   dlygate4sd3 also swallowed the clock pulse in the SDF run at the slow
+   corner (1916 and 2442 wrong codes), because each is slower there than
+   the 0.333 ns high time of the clock. Delay lines are built from
+   dlygate4sd1_1 (0.19 to 0.20 ns slow, 0.09 ns fast).
+
+8.3 Gray code into the first register does not close the slow corner
+   With the vote and Gray encoder ahead of the first register, all sixteen
+   input paths had to land on one edge, and the hold repair, which inserts
+   only whole fixes, padded almost nothing. With a launch window of 0.28 to
+   0.55 ns, setup and hold slack of each input and Gray bit summed to -0.09
+   to +0.10 ns at the slow corner, so no delay line or padding closed every
+   path. The sweep of that design (commit dbc78f9) gave the following
+   slacks in ns, with the SDF run of that time.
+
+   ======  ======  ==========  =========  ==========  =========  =========
+   Line    Margin  Setup slow  Hold slow  Setup fast  Hold fast  SDF wrong
+   ======  ======  ==========  =========  ==========  =========  =========
+   1 sd1   -0.1    -0.2297     -0.0475    -0.0104     0.0712     618
+   2 sd1   -0.1    -0.0654     -0.2102    0.0568      0.0726     1048
+   3 sd1   -0.1    0.1003      -0.4400    0.1266      -0.0210    2440
+   1 sd3   -0.1    0.0609      -0.4263    0.1229      -0.0274    2059
+   ======  ======  ==========  =========  ==========  =========  =========
+
+   A window of 0.10 ns still left -0.061 and -0.040 ns. The first register
+   now takes the thermometer straight from the converters, the vote and
+   encoder sit between the registers, and the Gray register is clocked
+   through a dont_touch line of two dlygate4sd1 and a buf_4 (review R23).
+
+8.4 Clock tree took the intended skew away
+   With the stock clock tree settings the builder took the delay line's
+   first cell as a sink, first stopped on its dont_touch flag (ODB-0370) and
+   then put four delay buffers into the capture registers' branch to match
+   the line (CTS-0036). The tree is now built for clk alone with latency
+   balancing and dummy loads turned off, and the first cell is freed for the
+   tree builder only. The routed latencies are 0.310 ns to the capture
+   registers and 0.911 ns to the Gray registers at the slow corner, 0.130
+   and 0.380 ns at the fast one.
+
+8.5 Setup slack of -0.049 ns at the slow corner
+   With the vote and Gray encoder between the registers left to synthesis,
+   the path from therm_capture[14] to gray_capture[0] passed nor2b, a22oi,
+   nand3 and an or4_1 of 0.31 ns at the slow corner, while other paths to
+   the same Gray bit passed one or two gates. Setup and hold slack of one
+   capture bit and one Gray bit summed to only 0.07 to 0.11 ns, so moving
+   the skew moved slack between them and closed neither. A buf_1 in the
+   retiming line gave +0.033 ns setup and -0.116 ns hold, and keeping or4
+   and nor4 cells out gave +0.048 and -0.014 ns. The vote and encoder are
+   now kit NAND cells placed by hand. The capture flops are dfrbp_1, whose Q
+   and Q_N feed the votes taken true and inverted, and every path between
+   the registers passes nand2, nand3, nand2 and nand4. The hold repair then
+   inserts nothing between the registers. The sweep on commit efc965f gave
+   the following slacks in ns.
+
+   ===========  ================  ==========  =========  ==========  =========  =========
+   Line         Skew slow, fast   Setup slow  Hold slow  Setup fast  Hold fast  SDF wrong
+   ===========  ================  ==========  =========  ==========  =========  =========
+   1 sd1        0.410, 0.171      -0.1385     0.1640     0.1752      0.0998     0
+   1 sd1, buf1  0.510, 0.213      -0.0556     0.1618     0.1770      0.0710     0
+   2 sd1        0.610, 0.253      0.0351      0.0582     0.1705      0.0242     0
+   2 sd1, buf1  0.698, 0.291      0.0709      -0.0353    0.1685      -0.0155    592
+   3 sd1        0.811, 0.337      0.0620      -0.1037    0.1758      -0.0423    2532
+   ===========  ================  ==========  =========  ==========  =========  =========
+
+   Two dlygate4sd1 are taken. The hold margin of the repair (0.03 ns) and
+   0.0 gave the same figures.
+
+8.6 Thermometer input hold at the slow corner
+   The clock tree puts 0.35 ns before the capture flops at the slow corner,
+   more than the earliest launch of 0.28 ns less the hold time, so therm[1]
+   would have a hold slack of about -0.025 ns. Every input passes one
+   dlygate4sd1 held with dont_touch, so all fifteen input paths stay
+   equal, which gives hold and setup slacks of +0.167 and +0.095 ns at the
+   slow corner. Port buffers are not inserted, because they added 0.12 ns
+   at the slow corner to every input path.
+
+8.7 Code read a cycle early in the gate-level run
+   The SDF run read code 0 as 1 one cycle early at every 0-to-1 code step,
+   three times at each corner, while the timing gave that pair +0.11 ns of
+   hold. Icarus drops the kit's edge-sensitive ifnone paths and keeps only
+   the conditional ones, and the a22oi's A2 path is conditional on A1 and
+   B1, so with B1 low the cell switched with no delay. The run now makes
+   every specify path of its copies of the cell models unconditional, so
+   that each takes the plain IOPATH, and it fails if a conditional arc has
+   none. Icarus could also not annotate wires that start at the module's
+   own ports, split escaped names at their dots and rounds to the models'
+   10 ps precision, so the run gives each port wire a cell of its own, makes
+   the names plain and uses copies of the models at 1 ps. A read 0.25 ns
+   earlier than the flow's latest code change gives 128 and 957 wrong codes
+   at the slow and fast corners. Icarus runs no timing checks and no derate,
+   and takes the slowest condition for each arc, so the run catches hold
+   misses larger than a flip-flop's hold time (592 and 2532 wrong codes in
+   the sweep of note 8.5) but no setup miss: a setup slack of -0.139 ns at
+   the slow corner gave no wrong code. Setup rests on the timing alone.
