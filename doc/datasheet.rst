@@ -155,8 +155,8 @@ bit passes two XOR levels after it. The code of sample n therefore changes
 after the second ckl rising edge that follows its latching edge, and holds
 until the code of sample n + 1 replaces it one period later.
 
-The figures of the following table are from the signoff run of ``adc.toml`` in the CI run of commit 8e372f7. The converter
-figures are from the overdrive bench with the extracted slice at 1.5 GS/s,
+The figures of the following tables are from the signoff run of ``adc.toml``
+in the CI run of commit 8e372f7. The converter figures are from the overdrive bench with the extracted slice at 1.5 GS/s,
 at the three corners and at -20 and 85 C. The logic figures are from the
 flow's timing of the routed logic at the kit's Liberty corners, with the
 ckl edge at the logic's clk port as the reference.
@@ -205,10 +205,10 @@ ckl edge at the logic's clk port as the reference.
      - +0.035, +0.058 ns
      - +0.171, +0.024 ns
 
-The constraints of the logic hold the thermometer's change 0.28 to 0.46 ns
-after a ckl edge, which is 40 ps beyond the earliest and latest launch at
-any corner on each side, and two rows of the project's own hold the
-launches there (section 5). Eight mismatch seeds at slow_cold and fast_hot,
+The constraints of the logic take the thermometer's change 0.28 to 0.46 ns
+after a ckl edge. The measured changes lie 0.329 to 0.391 ns after it, and
+two rows of the project's own keep them at least 40 ps inside the
+constraints (section 5). Eight mismatch seeds at slow_cold and fast_hot,
 85 C, moved the launches by up to 22 ps. A downstream register clocked from
 ckl must take the code inside the valid window of its corner. The windows of
 the two Liberty corners do not overlap, so the receiver's clock must track
@@ -330,8 +330,9 @@ specification is built (design review R19).
 7 Typical curves
 ----------------
 
-The curves are made by ``tools/datasheet.py`` from the signoff run of ``adc.toml`` in the CI run of commit 8e372f7 (``make
-datasheet``), and the layout by ``layout/plot.py`` (``make plot``).
+The curves are made by ``tools/datasheet.py`` from the signoff run of
+``adc.toml`` in the CI run of commit 8e372f7 (``make datasheet``), and the
+layout by ``layout/plot.py`` (``make plot``).
 
 The transfer curve of the transistor converter at tt (thresholds bench,
 extracted slice, seed 1) is shown with its DNL and INL in the following
