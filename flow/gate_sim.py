@@ -11,6 +11,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from figures import FigureError, read_pairs  # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CORNERS = ("slow", "fast")
@@ -50,19 +53,10 @@ def read_launch(sdc_path):
 
 def read_report(path, names):
     """Named values of a timing report written by timing.tcl."""
-    values = {}
     try:
-        with open(path) as handle:
-            for line in handle:
-                fields = line.split()
-                if len(fields) == 2 and fields[0] in names:
-                    values[fields[0]] = float(fields[1])
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"{path}: {error}") from error
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SimulationError(f"{path}: missing {', '.join(missing)}")
-    return values
+        return read_pairs(path, names)
+    except FigureError as error:
+        raise SimulationError(str(error)) from error
 
 
 # ----------------------------------------------------------------------------
