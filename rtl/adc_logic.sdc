@@ -7,15 +7,15 @@
 # ----------------------------------------------------------------------------
 # Time from a ckl rising edge at the clk port to the change of a
 # thermometer bit that the next edge reads, earliest and latest. The
-# overdrive bench with the extracted slice and the redrawn converter
-# settles the bit 0.338 to 0.404 ns after the edge over tt, slow_cold and
-# fast_hot at -20 and 85 C, and eight mismatch seeds at slow_cold and
-# fast_hot 85 C move it by up to 22 ps. 40 ps is allowed on each side.
-# The overdrive bench's launch_early_ps and launch_late_ps rows hold the
-# measured times 40 ps inside these two values. After a change,
-# flow/sweep.sh reruns the flow over retiming line lengths and hold
-# margins, and the best row sets the counts in the RTL (design notes,
-# logic timing).
+# overdrive bench with the extracted slice, the redrawn converter and the
+# routed logic's input load settles the bit 0.329 to 0.391 ns after the
+# edge over tt, slow_cold and fast_hot at -20 and 85 C, and eight mismatch
+# seeds at slow_cold and fast_hot 85 C moved it by up to 22 ps, so at least
+# 40 ps is allowed on each side. The overdrive bench's launch_early_ps and
+# launch_late_ps rows hold the measured times 40 ps inside these two
+# values. After a change, flow/sweep.sh reruns the flow over retiming line
+# lengths and hold margins, and the best row sets the counts in the RTL
+# (design notes, section 8).
 set launch_min 0.28
 set launch_max 0.46
 

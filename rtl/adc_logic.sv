@@ -123,7 +123,7 @@ module adc_logic #(
     // and encoder get more than a period and the skew follows the logic over
     // corners. The flow holds every cell under retime_delay with dont_touch.
     // The counts come from the flow's setup and hold slack (flow/sweep.sh,
-    // design notes, logic timing). A cell slower than the clock's high time
+    // design notes, section 8). A cell slower than the clock's high time
     // (dlygate4sd2 and dlygate4sd3 at the slow corner) swallows the pulse,
     // so the line keeps to the short cell there. Without SDF the cells have
     // no delay, and the Gray register still reads the value from before the
