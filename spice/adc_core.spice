@@ -64,9 +64,9 @@ Xs15     tp15 tn15 ckcp15 ckcn15 vbn vcc dvdd gnd t15 slice
 
 * thermometer lines
 * Each capacitor is the wire alone, 100 um of Metal2 at the 0.169 fF/um of
-* the ihp-sg13g2 flow platform. The logic's gate inputs (up to 15 fF a line)
-* load the lines only in decks that carry the logic as gates, and are
-* missing where the logic runs through d_cosim.
+* the ihp-sg13g2 flow platform. The routed logic puts one delay cell input
+* (1.5 fF) on each line, which loads the lines only in decks that carry the
+* logic as gates, and is missing where the logic runs through d_cosim.
 XCwt1    t1    gnd cparasitic c=17f
 XCwt2    t2    gnd cparasitic c=17f
 XCwt3    t3    gnd cparasitic c=17f
