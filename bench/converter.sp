@@ -51,8 +51,8 @@ XCwsn    sn    0     cparasitic c=15f
 
 Xdata    sp    sn    vbn   vcc   dvdd  0     t     cml2cmos
 
-* thermometer line and its gate inputs, the logic's most heavily loaded
-* input, from the gate netlist (make logic)
+* thermometer line and its gate inputs, the routed logic's most heavily
+* loaded input (tools/thermometer_load.py, make logic)
 .include ../build/logic/thermometer_load.spice
 
 * ----------------------------------------------------------------------------

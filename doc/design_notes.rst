@@ -1073,6 +1073,9 @@ blocks, which the converter benches have since replaced.
    of 6 um, which gives the capacitors the larger share of the drain node.
    The PMOS mirror gain is 1:1.5 instead of 1:1.8, where the two x edges
    come out equal, and the output inverter is 2.5/4 um for the 32 fF line.
+   The routed logic later put one delay cell input on each line (18.4 fF
+   with the wire), so the stage now has room, and the CI run of commit
+   8e372f7 gave 199.0 ps at worst.
 
    The attempts are given in the following table. A figure is the delay of
    the converter bench at slow_cold and 85 C with the converter replaced

@@ -96,9 +96,11 @@ XM14  x     db    gnd   gnd  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p 
 * Output inverter
 * ----------------------------------------------------------------------------
 
-* A thermometer line with its gate inputs is 32 fF. One stage is sized for
-* it, because a second inverter costs about 50 ps at slow_cold and 85 C,
-* more than the lighter x node saves.
+* One stage, sized for the 32 fF that a thermometer line carried with the
+* synthesised logic's five gate inputs, because a second inverter costs
+* about 50 ps at slow_cold and 85 C, more than the lighter x node saves.
+* The routed logic leaves 18.4 fF on a line, and the clock converter drives
+* the ckl line with the logic's clock pin, so the stage has room at both.
 XM16  out   x     gnd   gnd  sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XM17  out   x     dvdd  dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -16,7 +16,7 @@ BENCHES = os.path.join(ROOT, "bench", "logic")
 sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
 from records import RecordError, run_folder  # noqa: E402
 
-GATES = os.path.join("build", "logic", "adc_logic_gates.v")
+GATES = os.path.join("build", "flow", "adc_logic.v")
 
 BENCH_FIGURES = ["ramp_checks", "codes_seen", "bubble_checks", "late_checks",
                  "late_old_captures", "late_new_captures", "failures"]
