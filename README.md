@@ -71,11 +71,11 @@ block against the specification's budget and the main curves.
 
 Notes to the table:
 1. Rows of the project's own. The converter delay is held to 250 ps. The launch rows keep
-   the thermometer's change 40 ps inside the logic's timing constraints. The logic's
-   capture row compares every code of the whole transistor converter with the code of
-   its thermometer, and the SDF row reads the routed logic at the kit's slow and fast
-   Liberty corners. The stack rows hold the tail NMOS above its saturation voltage
-   (0.238 V at ss and -20 C) and the HBT base-collector junctions below the 0.67 to
+   the thermometer's change 40 ps inside the logic's timing constraints in the overdrive
+   bench. The logic's capture row compares every code of the whole transistor converter
+   with the code of its thermometer, and the SDF row reads the routed logic at the kit's
+   slow and fast Liberty corners. The stack rows hold the tail NMOS above its saturation
+   voltage (0.238 V at ss and -20 C) and the HBT base-collector junctions below the 0.67 to
    0.71 V at which their forward current reaches 1 % of the base current at -20 C.
 2. Stretch rows gate nothing. The budget rows hold the specification's power budget near
    45 mW, line by line, which the converter does not meet (design review R19).
