@@ -214,16 +214,14 @@ ckl edge at the logic's clk port as the reference.
 The constraints of the logic take the thermometer's change 0.28 to 0.46 ns
 after a ckl edge. In the overdrive bench the changes lie 0.329 to 0.391 ns
 after it, and two rows of the project's own keep them there at least 40 ps
-inside the constraints (section 5). Eight mismatch seeds at slow_cold and
-fast_hot, 85 C, moved those launches by up to 22 ps. A decision that ends
-nearer its threshold launches later, and one after a large overdrive
-earlier. With a full-scale sine near 700 MHz the changes come closer than 40
-ps to the early end of the constraints at fast_hot and to the late end at
-slow_cold at 85 C, and stay inside them. No row holds that input. A
-downstream register clocked from ckl must take the code inside the valid
-window of its corner. The windows of the two Liberty corners do not overlap,
-so the receiver's clock must track the logic supply and temperature as ckl
-does.
+inside the constraints (section 5). A decision that ends nearer its
+threshold launches later, and one after a large overdrive earlier. With a
+full-scale sine near 700 MHz the changes come closer than 40 ps to the early
+end of the constraints at fast_hot and to the late end at slow_cold at 85 C,
+and stay inside them. No row holds that input. A downstream register clocked
+from ckl must take the code inside the valid window of its corner. The
+windows of the two Liberty corners do not overlap, so the receiver's clock
+must track the logic supply and temperature as ckl does.
 
 The logic resets asynchronously while rst_n is low, and every code bit is
 0 from then on. The release is timed as a path of one period on the reset
